@@ -33,3 +33,11 @@ lbondout out anode 0.5n
 nvcsel anode cathode ij popt vcsel850
 .model vcsel850 vcsel
 vcathode cathode 0 dc -1.4
+
+* cathode reference: a VCSEL of its own, anode held at VDD/2 through its bond wire
+* The trim sets the cathode here, so every mismatch sample of a corner gets the same
+* voltage and the CMFB offset, which has no trim, reaches the levels.
+vanoderef anoderef_pad 0 dc {vdd/2}
+lbondref anoderef_pad anoderef 0.5n
+nvcselref anoderef cathoderef ijref poptref vcsel850
+vcathoderef cathoderef 0 dc -1.4

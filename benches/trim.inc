@@ -28,16 +28,23 @@ alter vterm0 dc = $&level
 echo term_code = $term_best
 echo term_rin_ohm = $term_rin
 
-* cathode for the mean VCSEL current, Newton steps on about 70 ohm
+* cathode for the mean VCSEL current, Newton steps on about 70 ohm, on the reference VCSEL
 set cathode = -1.4
 repeat 8
-  alter vcathode dc = $cathode
+  alter vcathoderef dc = $cathode
   op
-  let cathode = $cathode + (v(ij) * 1e-3 - ivcsel_mean) * 70
+  let cathode = $cathode + (v(ijref) * 1e-3 - ivcsel_mean) * 70
   set cathode = "$&cathode"
 end
+alter vcathoderef dc = $cathode
 alter vcathode dc = $cathode
 op
+let ivcsel_error = abs(v(ijref) * 1e-3 - ivcsel_mean)
+if ivcsel_error > 1e-6
+  echo error: no cathode voltage gives the mean VCSEL current in 8 steps
+  quit 1
+end
 echo cathode_v = $cathode
+echo ivcsel_ref_ma = "$&v(ijref)"
 echo ivcsel_op_ma = "$&v(ij)"
 .endc
