@@ -2,8 +2,10 @@
 PYTHON ?= python3
 OSDI := build/vcsel.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := sawlm_pga
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup osdi pytest signoff check eye clean
+.PHONY: all setup osdi pytest layout layout-plot signoff check eye clean
 
 all: osdi
 
@@ -17,11 +19,18 @@ $(OSDI): models/vcsel.va
 	mkdir -p build
 	openvaf -o $@ $<
 
+# drawn blocks, one script each, written to build/gds/
+layout:
+	for cell in $(LAYOUTS); do $(KLAYOUT) -r layout/$$cell.py || exit 1; done
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot.py
+
 pytest: setup osdi
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, then the open items
-signoff: osdi
+signoff: osdi layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
