@@ -2,8 +2,10 @@
 PYTHON ?= python3
 OSDI := build/vcsel.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := sawlm_pga
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup osdi pytest signoff check eye crossings clean
+.PHONY: all setup osdi pytest layout layout-plot signoff check eye crossings clean
 
 all: osdi
 
@@ -17,24 +19,31 @@ $(OSDI): models/vcsel.va
 	mkdir -p build
 	openvaf -o $@ $<
 
+# drawn blocks, one script each, written to build/gds/
+layout:
+	for cell in $(LAYOUTS); do $(KLAYOUT) -r layout/$$cell.py || exit 1; done
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot.py
+
 pytest: setup osdi
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, then the open items
-signoff: osdi
+signoff: osdi layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: pytest signoff
 
 # the eye at the typical corner, with its plot in doc/
-eye: setup osdi
+eye: setup osdi layout
 	signoff sim signoff/sawlm.toml eye --corner tt --samples 0
 	$(PYTHON) -m sawlm.plot
 
 # the crossings of the ranges, outside CI; every row judged at each crossing
 CROSSINGS := ss_lowv_cold,ff_lowv_hot,ss_bcs_cold,ff_wcs_cold
-crossings: setup osdi
+crossings: setup osdi layout
 	mkdir -p build; status=0; \
 	signoff sim benches/crossings.toml ac imod loop startup eye --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings -j 4 > build/crossings.log 2>&1 || status=$$?; \
