@@ -59,3 +59,19 @@ reference divider while the start-up signal was high, which was too weak and too
 the reference, and their own release signal that discharges from the bias about 300 ns after it
 starts, with the source no longer forced on. The startup bench then gave 10.7, 12.8, 18.6 and
 21.3 mV at tt, ss_cold, ss_hot and ff_cold (`signoff sim ... startup`).
+
+## PGA layout: pSD spacing between the two PMOS of a unit
+
+The first GDS had 16 pSD.b violations (pSD space 0.31 um), one in each cell
+(`signoff run signoff/sawlm_layout.toml --only drc,lvs,pex`). Cause: the PCells of the switch
+PMOS and the signal PMOS each draw their own pSD, and their edges sat 0.24 um apart across the
+0.6 um gap between the devices. Fix: one pSD rectangle over both PMOS of the cell. The next
+run had no violation.
+
+## PGA block testbench: input swing
+
+The first block testbench drove 450 mVpp, the swing that the PGA was sized for at tt. It gave
+8.98 mApp at ss_hot (`signoff sim signoff/sawlm_layout.toml pga_block --corner ss_hot
+--samples 0`), against 5.38 mApp for the whole driver at the same corner. The measured swing
+at the PGA input in the chain is 273 to 296 mVpp, so 450 mVpp overstated the block's margin
+by a factor of about 1.6. Fix: 270 mVpp, which gives 5.48 mApp at ss_hot.

@@ -1,6 +1,6 @@
-# PGA layout notes
+# Drawn core
 
-## The drawn PGA
+## PGA
 
 `layout/sawlm_pga.py` draws sawlm_pga from the kit's nmos and pmos PCells (`make layout`,
 which writes `build/gds/sawlm_pga.gds`). The 15 units and one dummy sit in a 4 x 4 array of
@@ -105,21 +105,3 @@ extracted devices carry pre_layout=0. The kit's model then leaves out its own ga
 capacitance and part of the overlap, which the extraction finds as wiring instead. A scratch
 AC run at tt (1 GHz, `in` at the trip point, `out` held) gave 446 fF at the input of the
 extracted PGA against 493 fF for the schematic.
-
-## Design failures
-
-### pSD spacing between the two PMOS of a unit
-
-The first GDS had 16 pSD.b violations (pSD space 0.31 um), one in each cell
-(`signoff run signoff/sawlm_layout.toml --only drc,lvs,pex`). Cause: the PCells of the switch
-PMOS and the signal PMOS each draw their own pSD, and their edges sat 0.24 um apart across the
-0.6 um gap between the devices. Fix: one pSD rectangle over both PMOS of the cell. The next
-run had no violation.
-
-### Input swing of the block testbench
-
-The first block testbench drove 450 mVpp, the swing that the PGA was sized for at tt. It gave
-8.98 mApp at ss_hot (`signoff sim signoff/sawlm_layout.toml pga_block --corner ss_hot
---samples 0`), against 5.38 mApp for the whole driver at the same corner. The measured swing
-at the PGA input in the chain is 273 to 296 mVpp, so 450 mVpp overstated the block's margin
-by a factor of about 1.6. Fix: 270 mVpp, which gives 5.48 mApp at ss_hot.
