@@ -37,16 +37,33 @@ xms2 pb su vss vss sg13_lv_nmos w=0.5u l=2u ; weak kick, limits the bias oversho
 xms3 su d7 vss vss sg13_lv_nmos w=10u l=5u ng=2 ; 1/28 of xm7, 5 uA against xms1
 
 * filter precharge
-* With the cathode supply on and vdd at 0, the VCSEL pulls out and the filter node
-* about 0.23 V below vss. The 10 us filter cannot recover that within 1 us, so the
-* filter node is tied to the reference until pc has discharged, about 300 ns after the
-* bias starts.
-xpc1 vdd pc cap_cmim w=36u l=36u ; 1.9 pF, pc follows vdd up
-xpc2 pc nb vss vss sg13_lv_nmos w=5u l=2u ; 2 uA from the bias, 1 V/us
-xpc3 pc_n pc vss vss sg13_lv_nmos w=4u l=0.13u ; trip near 0.8 V
-xpc4 pc_n pc vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xpn filt pc ref vss sg13_lv_nmos w=20u l=0.13u ng=4 ; pass gate, about 30 ns with the filter
-xpp filt pc_n ref vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* With the cathode supply on and vdd at 0, the VCSEL pulls out, and through the filter
+* the filter node, about 0.23 V below vss. The 10 us filter cannot recover that within
+* 1 us, so the filter node is tied to the reference until the supply and the bias are
+* both up. Nothing here follows vdd through a capacitor, so a slow ramp gets the same
+* precharge as a fast one.
+
+* supply detector, trips at 0.7 to 0.9 V over the corners
+xrs1 vdd supply_tap vss rppd w=0.5u l=130u ; 70 kohm, 0.36 of vdd at supply_tap
+xrs2 supply_tap vss vss rppd w=0.5u l=75u ; 40 kohm, 11 uA in the divider at 1.2 V
+xsd1 supply_low pb vdd vdd sg13_lv_pmos w=1u l=1u ; 1/20 of xmb3, about 1 uA
+xsd2 supply_low supply_tap vss vss sg13_lv_nmos w=2u l=1u ; 1 uA at its threshold, so the trip follows Vth
+
+* release timer, about 400 ns after the later of bias and supply
+* The delay lets most of the 220 ns board tail at in pass while the filter is held, and
+* still leaves the loop half a microsecond to settle. At ff_cold, 0.9 pF left 76 mV at
+* 1 us and 3.7 pF left 184 mV.
+xtm1 timer pb vdd vdd sg13_lv_pmos w=2u l=1u ; about 2 uA
+xtm2 timer supply_low vss vss sg13_lv_nmos w=0.5u l=0.5u ; resets the timer while vdd is low
+xct timer vss cap_cmim w=36u l=36u ; 1.9 pF
+
+* precharge switch
+xpc1 precharge timer vss vss sg13_lv_nmos w=0.5u l=0.13u ; static, minimum size
+xpc2 precharge timer vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpc3 precharge_n precharge vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpc4 precharge_n precharge vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpn filt precharge ref vss sg13_lv_nmos w=20u l=0.13u ng=4 ; pass gate, about 30 ns with the filter
+xpp filt precharge_n ref vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; twice xpn for the same on-resistance
 
 * input pair and tail
 xm1 d1 filt tail vss sg13_lv_nmos w=120u l=0.5u ng=24 ; weak inversion, gm/Id about 21; 60 um2
