@@ -4,6 +4,7 @@ sawlm ac: small-signal bandwidth, 50 ohm source to VCSEL junction current, pga 1
 vdd vdd 0 dc {vdd}
 vsource src 0 dc 0 ac 1
 .include board.inc
+.include dut.inc
 .include trim.inc
 
 .control

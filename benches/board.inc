@@ -1,4 +1,5 @@
 * sawlm bench board: codes, input coupling, pads, bond wires and the VCSEL
+* The device under test is placed by dut.inc, or by the loop testbench with its loop break.
 
 .param ivcsel_mean=6m
 .csparam vsupply={vdd}
@@ -24,8 +25,6 @@ rsource src board 50
 ccouple board pin 2.2n
 lbondin pin in 0.5n
 xpadin in 0 cparasitic c=150f
-
-xdut in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd 0 sawlm
 
 * output: pad, bond wire, VCSEL to the cathode supply
 xpadout out 0 cparasitic c=150f

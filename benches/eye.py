@@ -61,7 +61,8 @@ class Bench:
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         lines = [f"sawlm eye step {name}", f'.include "{self.header}"', f'.include "{self.netlist}"', top_level(),
-                 "vdd vdd 0 dc {vdd}", source, f'.include "{ROOT}/benches/board.inc"']
+                 "vdd vdd 0 dc {vdd}", source, f'.include "{ROOT}/benches/board.inc"',
+                 f'.include "{ROOT}/benches/dut.inc"']
         if not biased:
             lines.append(f'.include "{ROOT}/benches/trim.inc"')
         lines += [".control"]

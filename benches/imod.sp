@@ -6,6 +6,7 @@ vdd vdd 0 dc {vdd}
 vsource src 0 dc 0 ac 1 pwl(0 0 1n 0 1.04n 0.1 2n 0.1 2.04n -0.3 3n -0.3 3.04n 0.3 4n 0.3
 + 4.04n -0.1 6n -0.1 6.04n 0.3 7n 0.3 7.04n -0.3 8n -0.3 8.04n 0.1 9n 0.1)
 .include board.inc
+.include dut.inc
 .include trim.inc
 
 .control

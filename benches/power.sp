@@ -4,6 +4,7 @@ sawlm power: supply power over 127 PRBS7 symbols, pga 15, beta 7
 vdd vdd 0 dc {vdd}
 .include prbs7.inc
 .include board.inc
+.include dut.inc
 .include trim.inc
 
 .control

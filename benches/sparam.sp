@@ -4,6 +4,7 @@ sawlm sparam: input reflection at the board side of the coupling capacitor
 vdd vdd 0 dc {vdd}
 vsource src 0 dc 0 ac 1
 .include board.inc
+.include dut.inc
 .include trim.inc
 
 .control
