@@ -75,3 +75,59 @@ The first block testbench drove 450 mVpp, the swing that the PGA was sized for a
 --samples 0`), against 5.38 mApp for the whole driver at the same corner. The measured swing
 at the PGA input in the chain is 273 to 296 mVpp, so 450 mVpp overstated the block's margin
 by a factor of about 1.6. Fix: 270 mVpp, which gives 5.48 mApp at ss_hot.
+
+## CMFB start-up with a slow supply ramp
+
+The first precharge signal followed vdd through a 1.9 pF capacitor and was discharged by 2 uA
+from the bias. With a 10 us ramp the bias discharged it as fast as vdd charged it, so it peaked at
+0.38 V, under the 0.8 V trip, and the filter node was never precharged. At ss_hot the filter node
+started at -0.2 V and `out` was still at 0.736 V 1 us after vdd reached 1.08 V, an out_error_mv
+of 196.0 (`signoff sim signoff/sawlm.toml startup --corner ss_hot`, the new startup testbench on
+the old CMFB).
+
+| Attempt | Change | Result | Run |
+|---|---|---|---|
+| 1 | supply detector (trip 0.76 to 0.99 V) and a 0.9 pF timer | 10 us ramp 0.5 mV at ss_hot, but 76.3 mV at ff_cold, pga 15, alpha 7, 100 ns ramp | `signoff sim ... startup --corner ff_cold` |
+| 2 | timer 3.7 pF | 183.8 mV in the same ff_cold case | scratch |
+| 3 | timer 1.9 pF | 15.3 mV in the same case, every corner within 30 mV | `signoff sim ... startup` at the four corners |
+| 4 | detector divider from 0.33 to 0.36 of vdd | same figures, trip at ss_cold down from 0.99 to 0.90 V | `signoff sim ... startup` at the four corners |
+
+Cause of the miss in attempt 1: while the filter node is held at the reference, the amplifier sits
+at balance, and at ff_cold that balance sources about 13 mA, so `out` stays between 1.0 and 1.2 V
+during the hold. After the release the loop needs about 8 mV at its input, which the filter must
+integrate from `out`. Released at 0.28 us, the filter also integrated the board capacitor's tail at
+`in` (220 ns) and overshot, and `out` fell to 0.577 V at 0.8 us. Released at 0.95 us (attempt 2),
+the loop had no time left to settle. The 1.9 pF timer releases between 0.48 and 0.71 us over the
+corners, which leaves most of the board tail inside the hold and half a microsecond for the loop.
+
+Attempt 4 adds margin at the ss crossing at 1.08 V and -10 C, where the old trip of 0.99 V was
+only 90 mV under the supply. If vdd never reached the trip, the filter node would stay tied to the
+reference and the loop would stay open.
+
+Other ramps, scratch reruns of the startup deck measured from 1 us after vdd is up:
+
+| Ramp | Corner | Codes | out_error_mv |
+|---|---|---|---|
+| 300 ns | ss_hot | pga 15, alpha 0 | 14.0 |
+| 300 ns | ff_cold | pga 15, alpha 0 | 5.6 |
+| 1 us | ss_hot | pga 15, alpha 7 | 8.9 |
+| 3 us | ss_hot | pga 15, alpha 7 | 2.5 |
+
+## Start-up case that stopped at ff_cold, pga 0
+
+A start-up transient at ff_cold, pga 0, with every node at 0 V had stopped with 'timestep too
+small' in the VCSEL model. It did not recur on this CMFB or on the old one. Each of these reruns
+at ff_cold, pga 0, ran to 2 us without a warning from the model (gear and reltol 1e-4 unless
+stated):
+
+| Start | CMFB | Codes | out_error_mv | Run |
+|---|---|---|---|---|
+| operating point at vdd 0, cathode on | new | alpha 0 and 7, beta 7 | 5.8 | `signoff sim ... startup --corner ff_cold` |
+| every node at 0 V (`uic`) | new | alpha 0 and 7, beta 7 | 5.8 | scratch |
+| every node at 0 V, and from the operating point, trap | new | alpha 0 and 7, beta 7 | 5.8 | scratch |
+| every node at 0 V, 1 ns steps | old | alpha 4, beta 4 | 6.1 | scratch, previous startup deck |
+| every node at 0 V, steps of 100 ps, 1 ns and 10 ns | old | alpha 0, beta 7 | 6.1, 6.1, 6.0 | scratch |
+| cathode ramped with vdd, and 200 ns after it | old | alpha 0, beta 7 | 6.1, 6.1 | scratch |
+
+The VCSEL model was not changed. The case stays in the startup testbench, which starts every
+corner from vdd at 0 with the cathode on, pga 0 included.
