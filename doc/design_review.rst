@@ -81,3 +81,100 @@ fixed before the first circuit. The status column gives the figures of the signo
      - The imod bench reads its levels with the same quasi-static holds as the eye trim.
      - imod bench; comparison with the eye's step-3 modulation at tt.
      - imod met; comparison with the eye's step-3 modulation not yet recorded
+
+Review of the first cut and of the revised PDBUF
+------------------------------------------------
+
+The first cut was read as landed, with the 64-pair maps and eye runs of its signoff run. Its
+findings R1 to R6 follow, with D10 and D11 from the review of the revised PDBUF and the two cases
+C1 and C2 from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - beta trims nothing that alpha leaves: 3 ES1 + 3 ES2 stayed between 2.10 and 2.18 at all 64
+       pairs of every corner, lowest at beta 0, so the RLM was capped near 0.94 and mismatch
+       reached 0.913.
+     - blocking
+     - PDBUF driver gates coupled through cap_cmim and biased through rppd from replica legs;
+       alpha shifts both gate biases together, beta pulls them apart.
+     - 64-pair static maps at tt, ss_cold and ss_hot; eye at every corner and 8 samples.
+     - STATUS_R1
+   * - R2
+     - The ss_cold bandwidth had 7% margin (3.00 GHz against 2.8) before the new PDBUF's coupling
+       capacitors and the extracted wiring loaded the path.
+     - serious
+     - ac bench at ss_cold after each PDBUF change and on the extracted core; peaking printed at
+       every corner. The gate resistor of each gm/gm load is a zero-pole load impedance.
+     - ac bench (bw_ghz, peaking_db).
+     - STATUS_R2
+   * - R3
+     - Static and PRBS7 RLM differed by 0.02 to 0.03 at ss_cold and ss_hot, so the statically
+       chosen pair might not be the best one dynamically.
+     - serious
+     - Cause found and recorded; the chosen pair compared with the PRBS7 RLM of its neighbours.
+     - one-off neighbourhood run, recorded in the design failure notes.
+     - STATUS_R3
+   * - R4
+     - A start-up transient at ff_cold, pga 0, from 0 V stopped with 'timestep too small' in the
+       VCSEL model.
+     - serious
+     - Rerun from 0 V with several steps, methods and cathode orders; the case stays in the
+       startup bench.
+     - startup bench at every corner (pga 0 and 15); reruns in the design failure notes.
+     - did not recur in any rerun; the bench starts every corner from vdd at 0 with pga 0
+   * - R5
+     - The CMFB filter precharge came from a capacitor that follows vdd, so a 10 us ramp left
+       `out` 200.8 mV off at ss_hot.
+     - serious
+     - Precharge held by a supply detector and released by a timer charged from the bias.
+     - startup bench case with a 10 us ramp at every corner; one-off run with the cathode supply
+       after vdd.
+     - STATUS_R5
+   * - R6
+     - The loop bench repeated the board and its own cathode search.
+     - minor
+     - The loop bench uses the shared board, DUT and trim includes, broken at the CMFB sense pin.
+     - loop bench at every corner.
+     - fixed
+   * - D10
+     - A fixed-volt or fixed-share gate bias cannot hold the driver overlap near 0.6 of the gate
+       swing over the threefold spread of the kit's natural overdrive.
+     - blocking
+     - Gate biases from replica legs whose current is set by a reference, trimmed by beta about
+       +/-20% in eight steps.
+     - 64-pair maps at tt, ss_cold and ss_hot; the eye at the cold low-supply crossing.
+     - STATUS_D10
+   * - D11
+     - A gate time constant of 200 ns stacks on the 220 ns board tail and moves the PDBUF output
+       by 10 to 18 mV between 1 and 2 us.
+     - serious
+     - Gate R C at most 130 ns with wcs passives.
+     - bias_startup at every corner and 16 samples; wander printed by the eye at ff_cold.
+     - STATUS_D11
+   * - C1
+     - The startup bench named no codes. At pga 15 the board tail reaches `out` with a gain of
+       about 3, and a 1 MHz loop leaves 25 to 37 mV at 1 us, so a bench at the eye code passes
+       a driver that misses 30 mV.
+     - serious
+     - The startup bench runs pga 0 and 15 with beta 7 and alpha 0 and 7 in one deck and prints
+       the worst.
+     - startup bench at every corner and 16 samples.
+     - STATUS_C1
+   * - C2
+     - Setting the cathode voltage per mismatch sample trimmed out the CMFB offset (up to 0.5 mA
+       at the 30 mV limit), so the mismatch rows never saw it.
+     - serious
+     - The cathode is set once per corner on a reference VCSEL alone, its anode held at VDD/2
+       through its bond wire, and every bench and sample uses it.
+     - eye, imod and startup benches; eye over 8 samples.
+     - fixed: the trim prints ivcsel_ref_ma 6.0 and the operating current of the driver
+       (6.06 mA at tt on the schematic, ac bench)
