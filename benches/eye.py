@@ -14,6 +14,8 @@ from sawlm import eye, stimulus, trim  # noqa: E402
 
 HOLD = 1e-9
 HOLD_START = 1e-9
+# 20 ps print steps gave the same static RLM to four places as 5 ps, at a third of the CPU time
+STATIC_STEP = "20p"
 PRBS_START = 2e-9
 MID = 4
 # All 64 pairs by default; the RLM surface has a diagonal ridge on which the coordinate search can stall.
@@ -96,7 +98,7 @@ class Bench:
         control = []
         for alpha, beta in pairs:
             control += code_lines(self.term, alpha, beta, pga)
-            control += [f"tran 5p {stop:g}", f"wrdata {name}_{alpha}{beta}.dat {probe}"]
+            control += [f"tran {STATIC_STEP} {stop:g}", f"wrdata {name}_{alpha}{beta}.dat {probe}"]
         self.simulate(name, stimulus.source_line(points), control)
         levels = {}
         for alpha, beta in pairs:
