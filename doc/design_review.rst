@@ -178,3 +178,70 @@ C1 and C2 from a second reading of the plan.
      - eye, imod and startup benches; eye over 8 samples.
      - fixed: the trim prints ivcsel_ref_ma 6.0 and the operating current of the driver
        (6.06 mA at tt on the schematic, ac bench)
+
+Review of the built PDBUF bias
+------------------------------
+
+The PDBUF was built with a gate-bias reference that differs from the plan: the mirror master
+current is a 25:75 blend of a trip-point replica current and an rppd resistor current, instead of
+a reference that holds the driver overdrive in volts. That change was reviewed by a reviewer with
+no part in it, given only the specification, the plan and a one-page description of the change.
+The reviewer rebuilt the bias chain from its sizes in ngspice (single sg13_lv devices, one thread)
+and worked the cases below. The figures in the failing cases are the reviewer's rebuild, not the
+project's netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - The blend does not hold the overlap W in volts. At the mid code W is 31 to 107 mV over the
+       four corners (63 mV at tt, 31 mV at ss_hot, 104 mV at ff_cold), a 3.4 to 1 spread, and the
+       beta windows at ss_hot (12 to 42 mV) and ff_cold (82 to 118 mV) do not overlap. What it
+       holds is W over the load's natural overdrive, 0.38 to 0.55.
+     - serious
+     - State the rule that is built (W a fixed share of the natural overdrive, because the
+       termination, SIGBUF and the PDBUF load compress in proportion to their own overdrive, as
+       the first attempt of the design failure notes shows), or build the volt reference.
+     - A bias deck printing W and the natural overdrive at every corner and crossing.
+     - open: the rule that is built is described in the design failure notes; no bias deck yet
+   * - P2
+     - The best beta lies at or past the low end at ss_hot (beta 0, sum 2.04 still falling 0.015 a
+       step) and beta 4 is optimal at no corner (best beta 2, 2, 0 and 1 at tt, ss_cold, ss_hot
+       and ff_cold). One sigma of mismatch moves the sum by about half a beta step.
+     - serious
+     - Recentre beta so that code 4 carries about 0.8 of today's mid current, with 9% steps, or
+       add a bit on the expansive side.
+     - Static maps at the four corners and over the 8 ss_hot samples.
+     - open, listed in signoff/pending
+   * - P3
+     - At ss, 1.08 V, -10 C the trip share collapses (6 uA against 53 uA at tt) and PDBUF
+       compresses at every beta code (sum 2.10 to 2.41 against 1.74 to 1.98 at ss_cold), which
+       points to a static RLM near 0.85 there.
+     - serious
+     - Extend the expansive end of beta (with P2), or list the crossing.
+     - The eye at the ss 1.08 V -10 C crossing (make crossings).
+     - STATUS_P3
+   * - P4
+     - With bcs cmim at ff_cold the coupling capacitors are 6.4 and 6.7 times the gate capacitance
+       at the alpha extremes (Miller counted), a swing loss of 13 to 14% against the 11% budget.
+     - minor
+     - 3.8 pF with 22.5 kohm on the PMOS gate and 1.9 pF with 46 kohm on the NMOS gate.
+     - AC ratio from `in` to each driver gate at alpha 0 and 7, ff_cold.
+     - open, listed in signoff/pending
+   * - P5
+     - Wide single-finger sg13_lv devices leave the model's range (a 205 um PMOS gives 97 uA with
+       one finger against 5.7 mA with 20), and the 1/5 replica ratio holds only at equal finger
+       widths.
+     - minor
+     - Fingers of 10 um or less, the replica's finger width equal to the driver's.
+     - A check of w/ng on every sg13_lv instance.
+     - open: the other blocks have no finger over 10 um; in PDBUF the load PMOS (13 um) and the
+       trip replica PMOS (12 um) do, and the PMOS replica's fingers are 5.57 um against the
+       driver's 5.22 um (read from the netlist)
