@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """sawlm eye testbench: code trim, then one PRBS7 PAM-4 transient read by the eye extractor."""
 
+import csv
 import os
 import re
 import subprocess
@@ -119,6 +120,18 @@ class Bench:
         return optical, current
 
 
+def write_map(path, levels):
+    """Static optical levels of every simulated pair, with the level separations and RLM."""
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["alpha", "beta", "level0", "level1", "level2", "level3", "es1", "es2", "static_rlm"])
+        for (alpha, beta), (v0, v1, v2, v3) in sorted(levels.items()):
+            middle = (v0 + v3) / 2
+            es1 = (v1 - middle) / (v0 - middle)
+            es2 = (v2 - middle) / (v3 - middle)
+            writer.writerow([alpha, beta] + [f"{value:.6g}" for value in (v0, v1, v2, v3, es1, es2, eye.rlm((v0, v1, v2, v3)))])
+
+
 def main():
     bench = Bench()
     bias = bench.trim_bias()
@@ -126,10 +139,12 @@ def main():
     pga, imod, reached = trim.choose_pga(bench.modulation, target=5.0)
 
     static = {}
+    optical_levels = {}
 
     def simulate_line(pairs):
         if pairs:
             found = bench.static_levels(f"pairs{len(static)}", pairs, pga, "v(popt)")
+            optical_levels.update(found)
             static.update({pair: eye.rlm(levels) for pair, levels in found.items()})
 
     def rlm_of(alpha, beta):
@@ -138,6 +153,7 @@ def main():
         return static[alpha, beta]
 
     (alpha, beta), static_rlm, count = trim.choose_pair(rlm_of, full=SEARCH_FULL, start=(MID, MID), prefetch=simulate_line)
+    write_map(bench.folder / "static_map.csv", optical_levels)
     optical, current = bench.prbs(alpha, beta, pga)
 
     figures = {
