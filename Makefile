@@ -2,7 +2,7 @@
 PYTHON ?= python3
 OSDI := build/vcsel.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := sawlm_pga
+LAYOUTS := sawlm_pga sawlm_pdbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all setup osdi pytest layout layout-plot signoff check eye crossings clean
