@@ -2,7 +2,7 @@
 
 .subckt sawlm_pdbuf in out alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd vss
 
-* code bit complements, beta only
+* beta bit complements
 xbn0 beta0_n beta0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; static, minimum size
 xbp0 beta0_n beta0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbn1 beta1_n beta1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -10,47 +10,85 @@ xbp1 beta1_n beta1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbn2 beta2_n beta2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbp2 beta2_n beta2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* base driver
-xdn out in vss vss sg13_lv_nmos w=44u l=0.13u ng=11 ; below 2:1, which centres the best alpha at tt
-xdp out in vdd vdd sg13_lv_pmos w=100u l=0.13u ng=17 ; gain about 1 into the load
+* bias reference
+* The mirror masters take a 25:75 blend of a trip-point current and a resistor current.
+* The trip share makes the driver overdrive follow the natural overdrive of the self-biased
+* stages, whose compression the buffer corrects. The resistor share keeps ff_cold from
+* getting too much overdrive and ss_cold from getting too little.
+xtripn trip trip vss vss sg13_lv_nmos w=6u l=0.13u ; trip-point replica, ratio 2 as the loads
+xtripp trip trip vdd vdd sg13_lv_pmos w=12u l=0.13u
+xcopyn pm trip vss vss sg13_lv_nmos w=2.5u l=0.13u
+xcopyp ref trip vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmixn pm vss vss rppd w=3u l=38.4u ; 3.3 kohm
+xmixp vdd ref vss rppd w=3u l=38.4u
+xmpd pm pm vdd vdd sg13_lv_pmos w=60u l=1u ng=12
+xmref ref ref vss vss sg13_lv_nmos w=24u l=1u ng=12
 
-* alpha: NMOS-only units on a high bit, PMOS-only units on a low bit, about 1% of
-* the outer optical spacing per step at tt
-* The PMOS switches take the bit itself, so alpha moves weight from one side to the other.
-xa0n out in a0n vss sg13_lv_nmos w=2u l=0.13u ; one step, about 0.017 of static RLM at tt
-xa0s a0n alpha0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; switches 3x their segment
-xa0p out in a0p vdd sg13_lv_pmos w=4u l=0.13u
-xa0t a0p alpha0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+* NMOS gate bias
+* The legs feed a scaled replica of the driver NMOS, so the driver runs at the replica's
+* current density. beta adds about 7% of the mid current a step.
+xnbase biasn pm vdd vdd sg13_lv_pmos w=37u l=1u ng=7
+xnb0 biasn pm snb0 vdd sg13_lv_pmos w=3.8u l=1u
+xnb0s snb0 beta0_n vdd vdd sg13_lv_pmos w=3.4u l=0.13u
+xnb1 biasn pm snb1 vdd sg13_lv_pmos w=7.6u l=1u ng=2
+xnb1s snb1 beta1_n vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=2
+xnb2 biasn pm snb2 vdd sg13_lv_pmos w=15.2u l=1u ng=4
+xnb2s snb2 beta2_n vdd vdd sg13_lv_pmos w=13.6u l=0.13u ng=4
 
-xa1n out in a1n vss sg13_lv_nmos w=4u l=0.13u ng=2
-xa1s a1n alpha1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xa1p out in a1p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xa1t a1p alpha1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xnrep biasn biasn vss vss sg13_lv_nmos w=14.7u l=0.13u ng=3 ; driver over 5
+xnra0 biasn biasn snra0 vss sg13_lv_nmos w=1.28u l=0.13u
+xnra0s snra0 alpha0 vss vss sg13_lv_nmos w=3.84u l=0.13u
+xnra1 biasn biasn snra1 vss sg13_lv_nmos w=2.56u l=0.13u
+xnra1s snra1 alpha1 vss vss sg13_lv_nmos w=7.68u l=0.13u
+xnra2 biasn biasn snra2 vss sg13_lv_nmos w=5.12u l=0.13u
+xnra2s snra2 alpha2 vss vss sg13_lv_nmos w=15.36u l=0.13u ng=2
 
-xa2n out in a2n vss sg13_lv_nmos w=8u l=0.13u ng=4
-xa2s a2n alpha2 vss vss sg13_lv_nmos w=24u l=0.13u ng=8
-xa2p out in a2p vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xa2t a2p alpha2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=16
+xnres biasn gn vss rppd w=0.5u l=110u ; 56 kohm, gate R C about 97 ns at tt
+xncap gn in cap_cmim w=32u l=32u ; 1.54 pF, 8 times the gate; bottom plate on in
 
-* beta: whole inverter units
-xb0n out in b0n vss sg13_lv_nmos w=2u l=0.13u ; one step, 4% of the driver
-xb0s b0n beta0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xb0p out in b0p vdd sg13_lv_pmos w=4u l=0.13u
-xb0t b0p beta0_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+* PMOS gate bias
+xpbase biasp ref vss vss sg13_lv_nmos w=13.7u l=1u ng=10
+xpb0 biasp ref spb0 vss sg13_lv_nmos w=1.35u l=1u
+xpb0s spb0 beta0 vss vss sg13_lv_nmos w=1.35u l=0.13u
+xpb1 biasp ref spb1 vss sg13_lv_nmos w=2.7u l=1u ng=2
+xpb1s spb1 beta1 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=2
+xpb2 biasp ref spb2 vss sg13_lv_nmos w=5.4u l=1u ng=4
+xpb2s spb2 beta2 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=4
 
-xb1n out in b1n vss sg13_lv_nmos w=4u l=0.13u ng=2
-xb1s b1n beta1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xb1p out in b1p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xb1t b1p beta1_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xprep biasp biasp vdd vdd sg13_lv_pmos w=33.4u l=0.13u ng=6 ; driver over 5
+xpra0 biasp biasp spra0 vdd sg13_lv_pmos w=2.56u l=0.13u
+xpra0s spra0 alpha0 vdd vdd sg13_lv_pmos w=7.68u l=0.13u
+xpra1 biasp biasp spra1 vdd sg13_lv_pmos w=5.12u l=0.13u
+xpra1s spra1 alpha1 vdd vdd sg13_lv_pmos w=15.36u l=0.13u ng=2
+xpra2 biasp biasp spra2 vdd sg13_lv_pmos w=10.24u l=0.13u ng=2
+xpra2s spra2 alpha2 vdd vdd sg13_lv_pmos w=30.72u l=0.13u ng=4
 
-xb2n out in b2n vss sg13_lv_nmos w=8u l=0.13u ng=4
-xb2s b2n beta2 vss vss sg13_lv_nmos w=24u l=0.13u ng=8
-xb2p out in b2p vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xb2t b2p beta2_n vdd vdd sg13_lv_pmos w=48u l=0.13u ng=16
+xpres biasp gp vss rppd w=0.5u l=54u ; 28 kohm
+xpcap gp in cap_cmim w=44.8u l=44.8u ; 3 pF
 
-* load, its gate fed through a resistor as in the signal buffer
-xln out gate vss vss sg13_lv_nmos w=50u l=0.13u ng=10 ; wider than SIGBUF's, for the PGA's input capacitance
-xlp out gate vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10
-xrg out gate vss rppd w=1u l=0.6u ; about 240 ohm
+* driver
+* alpha moves strength between the NMOS and PMOS at constant current, because each
+* segment is switched together with its share of the replica. About 6% a step.
+xdn out gn vss vss sg13_lv_nmos w=73.5u l=0.13u ng=14 ; overdrive about half the natural one
+xdna0 out gn sdna0 vss sg13_lv_nmos w=6.4u l=0.13u
+xdna0s sdna0 alpha0 vss vss sg13_lv_nmos w=19.2u l=0.13u ng=4 ; switches 3x their segment
+xdna1 out gn sdna1 vss sg13_lv_nmos w=12.8u l=0.13u ng=2
+xdna1s sdna1 alpha1 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=8
+xdna2 out gn sdna2 vss sg13_lv_nmos w=25.6u l=0.13u ng=4
+xdna2s sdna2 alpha2 vss vss sg13_lv_nmos w=76.8u l=0.13u ng=16
+
+* The PMOS segments are on for a low bit.
+xdp out gp vdd vdd sg13_lv_pmos w=167u l=0.13u ng=32
+xdpa0 out gp sdpa0 vdd sg13_lv_pmos w=12.8u l=0.13u ng=2
+xdpa0s sdpa0 alpha0 vdd vdd sg13_lv_pmos w=38.4u l=0.13u ng=8
+xdpa1 out gp sdpa1 vdd sg13_lv_pmos w=25.6u l=0.13u ng=4
+xdpa1s sdpa1 alpha1 vdd vdd sg13_lv_pmos w=76.8u l=0.13u ng=16
+xdpa2 out gp sdpa2 vdd sg13_lv_pmos w=51.2u l=0.13u ng=8
+xdpa2s sdpa2 alpha2 vdd vdd sg13_lv_pmos w=153.6u l=0.13u ng=32
+
+* load, its gate fed through a resistor
+xln out gate vss vss sg13_lv_nmos w=65u l=0.13u ng=10 ; wider than SIGBUF's, for the PGA's input capacitance
+xlp out gate vdd vdd sg13_lv_pmos w=130u l=0.13u ng=10
+xrg out gate vss rppd w=1.07u l=0.5u ; about 190 ohm, 2.5 dB of peaking at ff_cold; the kit's shortest rppd
 
 .ends sawlm_pdbuf
