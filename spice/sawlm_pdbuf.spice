@@ -13,8 +13,8 @@ xbp2 beta2_n beta2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * bias reference
 * The mirror masters take a 25:75 blend of a trip-point current and a resistor current.
 * The trip share makes the driver overdrive follow the natural overdrive of the self-biased
-* stages, whose compression the buffer corrects. The resistor share keeps ff_cold from
-* getting too much overdrive and ss_cold from getting too little.
+* stages, whose compression the buffer corrects, rather than a fixed voltage. The resistor
+* share slows that tracking, so the overdrive does not grow as fast toward ff_cold.
 xtripn trip trip vss vss sg13_lv_nmos w=6u l=0.13u ; trip-point replica, ratio 2 as the loads
 xtripp trip trip vdd vdd sg13_lv_pmos w=12u l=0.13u
 xcopyn pm trip vss vss sg13_lv_nmos w=2.5u l=0.13u
@@ -43,7 +43,7 @@ xnra1s snra1 alpha1 vss vss sg13_lv_nmos w=7.68u l=0.13u
 xnra2 biasn biasn snra2 vss sg13_lv_nmos w=5.12u l=0.13u
 xnra2s snra2 alpha2 vss vss sg13_lv_nmos w=15.36u l=0.13u ng=2
 
-xnres biasn gn vss rppd w=0.5u l=110u ; 56 kohm, gate R C about 97 ns at tt
+xnres biasn gn vss rppd w=0.5u l=110u ; 56 kohm, gate R C about 95 ns at tt, 116 ns at ss_hot
 xncap gn in cap_cmim w=32u l=32u ; 1.54 pF, 8 times the gate; bottom plate on in
 
 * PMOS gate bias
