@@ -89,6 +89,6 @@ xdpa2s sdpa2 alpha2 vdd vdd sg13_lv_pmos w=153.6u l=0.13u ng=32
 * load, its gate fed through a resistor
 xln out gate vss vss sg13_lv_nmos w=65u l=0.13u ng=10 ; wider than SIGBUF's, for the PGA's input capacitance
 xlp out gate vdd vdd sg13_lv_pmos w=130u l=0.13u ng=10
-xrg out gate vss rppd w=1u l=0.45u ; about 190 ohm, 2.5 dB of peaking at ff_cold
+xrg out gate vss rppd w=1.07u l=0.5u ; about 190 ohm, 2.5 dB of peaking at ff_cold; the kit's shortest rppd
 
 .ends sawlm_pdbuf
