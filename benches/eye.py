@@ -19,8 +19,9 @@ HOLD_START = 1e-9
 STATIC_STEP = "20p"
 PRBS_START = 2e-9
 MID = 4
-# All 64 pairs by default; the RLM surface has a diagonal ridge on which the coordinate search can stall.
-SEARCH_FULL = os.environ.get("SAWLM_SEARCH", "full") != "coordinate"
+# A coarse grid with two hill climbs by default, about 26 pairs; "full" runs all 64. The RLM
+# surface has a diagonal ridge on which the coordinate search can stall.
+SEARCH = os.environ.get("SAWLM_SEARCH", "grid")
 
 
 class BenchError(RuntimeError):
@@ -155,7 +156,13 @@ def main():
             simulate_line([(alpha, beta)])
         return static[alpha, beta]
 
-    (alpha, beta), static_rlm, count = trim.choose_pair(rlm_of, full=SEARCH_FULL, start=(MID, MID), prefetch=simulate_line)
+    if SEARCH == "grid":
+        (alpha, beta), static_rlm, count = trim.choose_pair_grid(rlm_of, prefetch=simulate_line)
+    elif SEARCH in ("full", "coordinate"):
+        (alpha, beta), static_rlm, count = trim.choose_pair(rlm_of, full=SEARCH == "full", start=(MID, MID),
+                                                            prefetch=simulate_line)
+    else:
+        raise BenchError(f"SAWLM_SEARCH must be grid, full or coordinate, not {SEARCH!r}")
     write_map(bench.folder / "static_map.csv", optical_levels)
     optical, current = bench.prbs(alpha, beta, pga)
 

@@ -132,6 +132,35 @@ def choose_pair(measure, full=False, start=(4, 4), prefetch=None):
     return (alpha, beta), rlm(alpha, beta), len(rlm)
 
 
+def choose_pair_grid(measure, coarse=(0, 2, 4, 6), seeds=2, prefetch=None, rounds=4):
+    """Return ((alpha, beta), rlm, simulations): a coarse grid, then hill climbs from its best points.
+
+    The coarse pairs are run first. From each of the `seeds` best of them, the
+    search moves to the best of the eight neighbours until none is better, at
+    most `rounds` moves. Two seeds keep it off the wrong side of a diagonal
+    ridge, where two far-apart pairs score nearly alike.
+    """
+    if any(code not in CODES for code in coarse) or not coarse:
+        raise TrimError(f"coarse codes {coarse} must lie in 0..7")
+    rlm = _Cached(measure, "RLM")
+    fetch = prefetch or (lambda pairs: None)
+
+    grid = [(alpha, beta) for alpha in coarse for beta in coarse]
+    fetch(grid)
+    ranked = sorted(grid, key=lambda pair: (-rlm(*pair), pair))
+    for best in ranked[:seeds]:
+        for _ in range(rounds):
+            around = [(best[0] + da, best[1] + db) for da in (-1, 0, 1) for db in (-1, 0, 1)
+                      if best[0] + da in CODES and best[1] + db in CODES]
+            fetch([pair for pair in around if pair not in rlm.results])
+            step = max(around, key=lambda pair: (rlm(*pair), pair == best))
+            if step == best:
+                break
+            best = step
+    best = max(rlm.results, key=lambda pair: (rlm.results[pair], -pair[0], -pair[1]))
+    return best, rlm(*best), len(rlm)
+
+
 def _best_code(score, current):
     # stay on a tie so that the search ends
     values = {code: score(code) for code in CODES}

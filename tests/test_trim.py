@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sawlm.eye import rlm
-from sawlm.trim import PALINDROME, TrimError, choose_pair, choose_pga, read_levels
+from sawlm.trim import PALINDROME, TrimError, choose_pair, choose_pair_grid, choose_pga, read_levels
 
 HOLD = 1e-9
 START = 2e-9
@@ -221,3 +221,41 @@ def test_choose_pair_prefetches_whole_lines():
     assert asked[0] == [(code, 4) for code in range(8)]
     assert asked[1] == [(2, code) for code in range(8) if code != 4]
     assert all(len(line) <= 8 for line in asked)
+
+
+@pytest.mark.parametrize("best", [(6, 2), (2, 6), (1, 7), (7, 0), (3, 3)])
+def test_pair_grid_search(best):
+    measure, calls = counted(surface(*best))
+    pair, value, simulations = choose_pair_grid(measure)
+    assert pair == best
+    assert value == pytest.approx(0.97)
+    assert simulations == len(calls) < 40
+    assert max(calls.values()) == 1
+
+
+def ridge(first, second):
+    # two hills at far ends of a diagonal ridge, with the heights given
+    def measure(alpha, beta):
+        one = first - 0.004 * ((alpha - 6) ** 2 + (beta - 1) ** 2)
+        two = second - 0.004 * ((alpha - 5) ** 2 + (beta - 6) ** 2)
+        return max(one, two)
+    return measure
+
+
+def test_pair_grid_takes_the_higher_of_two_ridge_ends():
+    assert choose_pair_grid(ridge(0.988, 0.977))[:2] == ((6, 1), pytest.approx(0.988))
+    assert choose_pair_grid(ridge(0.977, 0.988))[:2] == ((5, 6), pytest.approx(0.988))
+
+
+def test_pair_grid_batches_its_lines():
+    asked = []
+    choose_pair_grid(surface(6, 2), prefetch=asked.append)
+    assert asked[0] == [(alpha, beta) for alpha in (0, 2, 4, 6) for beta in (0, 2, 4, 6)]
+    assert all(len(line) <= 8 for line in asked[1:])
+
+
+def test_pair_grid_rejects_bad_codes_and_nan():
+    with pytest.raises(TrimError, match="coarse"):
+        choose_pair_grid(surface(2, 2), coarse=(0, 8))
+    with pytest.raises(TrimError, match="RLM"):
+        choose_pair_grid(lambda alpha, beta: math.nan)
