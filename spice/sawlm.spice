@@ -15,7 +15,7 @@ xpga n2 out pga3 pga2 pga1 pga0 vdd vss sawlm_pga
 
 * wire loads, estimated from a placement of the core about 60 um across
 xwin in vss cparasitic c=15f
-xwn1 n1 vss cparasitic c=40f ; with 32 fF of PDBUF coupling-capacitor bottom plate
+xwn1 n1 vss cparasitic c=8f ; the drawn PDBUF carries its coupling capacitors' bottom plates
 xwn2 n2 vss cparasitic c=12f
 xwout out vss cparasitic c=20f
 .ends sawlm_core
