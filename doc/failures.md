@@ -131,3 +131,14 @@ stated):
 
 The VCSEL model was not changed. The case stays in the startup testbench, which starts every
 corner from vdd at 0 with the cathode on, pga 0 included.
+
+## PDBUF layout
+
+
+| Run | Failure | Cause | Fix |
+|---|---|---|---|
+| `make layout` on the first draft | the rppd PCell clamped 10/0.3 um source resistors to 0.5 um and the script stopped | rppd is at least 0.5 um long (Rppd.e) | those resistors were later removed from the circuit; xrg (1/0.45 um) meets the same limit and is drawn and simulated as 1.07/0.5 um, with the same resistance |
+| `signoff extract signoff/sawlm_layout.toml sawlm_pdbuf`, first draft | LVS mismatch, xnres L=131 against 125 and xpres L=64 against 62 (earlier sizes) | the extraction counts the path through each bend, the PCell's `l` is one stripe | the script computes the stripe from the schematic's length, less 2 w + ps per bend |
+| `signoff run signoff/sawlm_layout.toml -j 2 -v` | pdbuf_bandwidth 4.88 GHz against 5.6 GHz at ss_cold | the circuit reaches 5.23 GHz on its schematic with the PGA's input as its load, and the layout adds 111 fF on `out` | open; the circuit needs a faster output node at ss_cold, the layout can only trim a few per cent |
+| `signoff sim signoff/sawlm.toml ac --corner ss_cold --samples 0 --out build/signoff/pdlayout-ac -j 1` | bw_ghz 2.537 against 2.8 with the extracted PDBUF (2.880 on the schematic) | the wiring on `out` and the extracted device models, and 30 fF of plate capacitance that the n1 wire load counts a second time | open; the n1 wire load should drop to about 10 fF while the extracted PDBUF is simulated, which gives 2.609 GHz, and the rest needs a faster PDBUF output node |
+| `signoff sim signoff/sawlm.toml eye --corner tt --samples 0 --out build/signoff/pdlayout-eye-tt -j 1` | 21 of 64 pairs in 21 minutes, stopped before its 30-minute limit | the extracted core has one transistor for each finger, about five times the schematic's devices | the coordinate search was used for these runs; the testbench's time with the extracted core is open |
