@@ -38,7 +38,7 @@ metal4 trunks, pga3 to pga0 on their metal3 lines, vdd and vss on the straps.
 
 ![PGA layout](layout_pga.png)
 
-## Results
+### Results
 
 From `make layout && signoff run signoff/sawlm_layout.toml -j 2 -v`:
 
@@ -61,7 +61,7 @@ Most of `out`'s share to the source nodes lies inside the devices, between drain
 stripes. This wiring is only inside the PGA. The routes from PDBUF to `in` and from `out` to
 the pad are not drawn, so the top level's wire loads on n2 and out still stand for them.
 
-## Block testbench
+### Block testbench
 
 `benches/pga_block.sp` judges the PGA alone on its extracted netlist, at pga 15, with the
 modulation row's bar (at least 5 mApp). Its assumptions:
@@ -87,7 +87,7 @@ a hold.
 | ss_hot | 5.48 | 3.34, 5.11, 6.91, 8.83 | 0.553 V |
 | ff_cold | 12.68 | 0.57, 3.36, 8.77, 13.24 | 0.695 V |
 
-## The whole driver with the extracted PGA
+### The whole driver with the extracted PGA
 
 With the PGA's layout key in `signoff/sawlm.toml`, every row of that configuration simulates
 the extracted PGA and the other blocks from their schematics.
