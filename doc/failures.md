@@ -142,3 +142,62 @@ corner from vdd at 0 with the cathode on, pga 0 included.
 | `signoff run signoff/sawlm_layout.toml -j 2 -v` | pdbuf_bandwidth 4.88 GHz against 5.6 GHz at ss_cold | the circuit reaches 5.23 GHz on its schematic with the PGA's input as its load, and the layout adds 111 fF on `out` | open; the circuit needs a faster output node at ss_cold, the layout can only trim a few per cent |
 | `signoff sim signoff/sawlm.toml ac --corner ss_cold --samples 0 --out build/signoff/pdlayout-ac -j 1` | bw_ghz 2.537 against 2.8 with the extracted PDBUF (2.880 on the schematic) | the wiring on `out` and the extracted device models, and 30 fF of plate capacitance that the n1 wire load counts a second time | open; the n1 wire load should drop to about 10 fF while the extracted PDBUF is simulated, which gives 2.609 GHz, and the rest needs a faster PDBUF output node |
 | `signoff sim signoff/sawlm.toml eye --corner tt --samples 0 --out build/signoff/pdlayout-eye-tt -j 1` | 21 of 64 pairs in 21 minutes, stopped before its 30-minute limit | the extracted core has one transistor for each finger, about five times the schematic's devices | the coordinate search was used for these runs; the testbench's time with the extracted core is open |
+
+## PDBUF with coupled driver gates
+
+Runs on the schematic of commit 3899781 and its working copies (the pdbuf-* output folders named).
+
+
+### 1. Overdrive held in volts (miss)
+
+The first version biased each replica from an rppd reference current, which holds the driver
+overdrive within about 20% over the corners (65 to 110 mV). Scratch quasi-static chain runs at
+alpha 4, beta 4 and fixed pga codes gave 3 ES1 + 3 ES2 of 2.006 at tt, 2.130 at ss_cold, 2.177 at ss_hot and 1.979
+at ff_cold, a spread of 0.2, about 15 beta steps. Cause: the termination, SIGBUF and the PDBUF
+load compress in proportion to their own natural overdrive, so the expansion must follow it too.
+Fitting the sum at each corner put the best overdrive at 43 to 115 mV, 0.42 to 0.54 of the load's
+natural overdrive. A trip-point replica reference cut the spread to 0.07, and a 60:40 blend with
+the resistor current to 0.031.
+
+In the same version alpha shifted current between the NMOS and PMOS replicas. That moved each
+inner level by only 0.13% of the outer spacing a step, because the DC shift it causes at n2 moves
+the PGA's operating point the other way. Switching driver segments together with their replica
+share, at constant current, gave 0.5 to 0.75% a step.
+
+### 2. Gain against bandwidth (miss, then traded)
+
+At half the natural overdrive the driver has about 25% less gm per gate capacitance than the
+first cut, so its input loads n1 more for the same gain. With the 60:40 blend the gain was 0.80
+and bw_ghz 3.01 at ss_cold, but imod at ss_hot was only 4.34 mApp at pga 15. Scaling the driver
+and load for a gain of 0.93 to 1.0 at ss_hot gave 2.42 to 2.62 GHz. A larger load with a larger
+gate resistor recovered bandwidth at the cost of 2.4 to 2.7 dB of peaking at ff_cold.
+
+### 3. Degenerated load (miss at tt)
+
+15 ohm source resistors in the load cut its gm most at ff_cold, which allowed a 330 ohm gate
+resistor: gain 0.99 at ss_hot, 2.94 GHz at ss_cold, 1.7 dB of peaking at ff_cold. The eye bench
+(`--out build/signoff/pdbuf-eye-C`) gave a PRBS7 RLM of 0.899 at tt (static 0.980 at alpha 7,
+beta 7, both on an edge), 0.949 at ss_cold, 0.965 at ss_hot and 0.976 at ff_cold. Two causes.
+The even order at tt was off centre (3 ES2 - 3 ES1 of +0.26 at alpha 4). The degenerated load
+also stretched the n2 overshoot at tt, so the optical step stayed 8% high from 100 to 200 ps,
+and the extractor's widest eye moved to a delay of 47 ps (about 190 ps in the other runs), where
+the levels are not settled. Recentring alpha did not cure the second cause (0.929 at tt in a scratch PRBS run).
+
+### 4. Final design
+
+Without degeneration, with a 190 ohm gate resistor, a 65/130 um load and a 25:75 blend, the
+results are in the tables above. Every locked row that we ran is met. Open against the design
+targets:
+
+- ff_cold reads 0.942 at the pair chosen from the static map (alpha 6, beta 1). The 2.5 dB of
+  peaking there adds even order in the PRBS record, so the static choice is one alpha step off;
+  a scratch PRBS run at alpha 5, beta 1 reads 0.982. A 170 ohm gate resistor gave 0.951 at
+  alpha 6 but only 2.82 GHz at ss_cold.
+- At ss_cold and ss_hot the beta range does not reach a sum of 2.0 (lowest 2.04), and the ss_hot
+  choice sits on beta 0. Less overdrive at the slow corners would fix it, but it lowers the gain
+  at ss_hot, where imod has only 2.5% of margin.
+- The gain at mid codes is 0.56 to 0.99, not 1.25. The pga code makes up for it (7 to 15).
+
+The eye bench takes 12.2 to 12.9 CPU minutes a corner with the full search (the first cut took
+13.0 at tt), against a plan of 8. The coupled gates do not make it costlier. The mismatch run took
+122 CPU minutes for its nine runs.
