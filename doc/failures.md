@@ -201,3 +201,37 @@ targets:
 The eye bench takes 12.2 to 12.9 CPU minutes a corner with the full search (the first cut took
 13.0 at tt), against a plan of 8. The coupled gates do not make it costlier. The mismatch run took
 122 CPU minutes for its nine runs.
+
+## Bandwidth with the drawn core (R2)
+
+With PDBUF and the PGA simulated from their extracted netlists, the ac bench read 2.537 GHz at
+ss_cold against the 2.8 GHz row (2.880 GHz with both blocks on their schematics,
+`signoff sim signoff/sawlm.toml ac --corner ss_cold --samples 0`). Causes: the wiring of the
+drawn PDBUF (111 fF on its output), and the 32 fF of coupling-capacitor bottom plate that the n1
+wire load of the top level still counted although the extraction now carries it. Each attempt
+below drops the n1 wire load back to 8 fF and runs the ac bench at ss_cold and ff_cold on the
+extracted core, in scratch copies of the tree.
+
+| Attempt | SIGBUF change | bw_ghz, ss_cold | Peaking at ff_cold |
+|---|---|---|---|
+| 1 | none (n1 wire load only, from the layout work) | 2.609 | |
+| 2 | load gate resistor 240 to 290 ohm | 2.717 | 2.26 dB |
+| 3 | load gate resistor to 340 ohm | 2.819 | 2.66 dB |
+| 4 | driver and load 30% wider, gate resistor 185 ohm (the same zero) | 3.011 | 1.93 dB |
+| 5 | as 4, with the zero of attempt 2 | 3.135 | 2.33 dB |
+
+Fix: attempt 4. A wider SIGBUF lifts its own pole, which was the lowest of the path at ss_cold
+(4.0 GHz, D2 below), without more peaking at ff_cold, where peaking has cost RLM before. It costs
+about 1.4 mA at tt and moves S11 at tt from -12.2 to -11.0 dB (sparam bench, same scratch runs).
+
+## Eye bench CPU time with the drawn core
+
+The extracted PDBUF and PGA hold one transistor for each finger (302 and 360 against 63 and 68
+devices in their schematics), so the eye bench with its 64-pair search managed 21 pairs in 21
+minutes at tt and the coordinate search timed out at 30 minutes (layout runs above). Two changes
+bring it back. The static holds are printed every 20 ps instead of 5 ps, which gave the same static
+RLM to four places at a third of the CPU time (a scratch run of eight pairs at tt, pga 10: 250 s,
+146 s and 88 s at 5, 10 and 20 ps). The pair search runs a coarse grid of alpha and beta at 0, 2, 4
+and 6, then hill climbs from its two best pairs, which found the 64-pair optimum on every map of
+the four corners (about 26 pairs). The coordinate search missed it at ss_cold and ff_cold, on a
+diagonal ridge with two near-equal ends.
