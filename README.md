@@ -5,8 +5,10 @@ optical links at 4 GBd (8 Gb/s) into an 850 nm multimode VCSEL. The signal path 
 CMOS inverters on sg13_lv devices at 1.2 V, so it is linear and cheap in power, but the VCSEL's
 light compresses at high current. A gm/gm buffer shaped by two 3-bit codes (alpha and beta)
 bends the electrical levels so that the four optical levels come out evenly spaced, and the codes
-are trimmed at each corner. Every block is a hand-written ngspice subcircuit, simulated with a
-Verilog-A VCSEL model compiled by OpenVAF.
+are trimmed at each corner. The buffer's driver gates are coupled through MIM capacitors and biased
+from replica legs that the codes switch: alpha moves the transition point and beta sets the
+large-signal gain. Every block is a hand-written ngspice subcircuit, simulated with a Verilog-A VCSEL
+model compiled by OpenVAF, and the buffer and the output PGA are drawn in KLayout.
 
 ## Block diagram
 
@@ -28,37 +30,16 @@ VCSEL's mean current, so the PGA carries only the modulation.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the run
-`signoff run signoff/sawlm.toml` of commit 8f5a834 on 2026-12-20, copied from its `spec/table.md`.
-The corners are tt (1.20 V, 27 C), ss_cold (1.20 V, -10 C), ss_hot (1.08 V, 85 C) and ff_cold
-(1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt.
+RESULTS_TABLE
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| PRBS7 PAM-4 symbols misread from the optical eye, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PRBS7 PAM-4 symbols misread from the optical eye, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Optical RLM, 4 GBd PRBS7, after code trim | at least 0.92 | 0.92378 |  | ff_cold | 0.92378 | 0.97131 | met on the schematic |
-| Optical RLM, 4 GBd PRBS7, after code trim, mismatch | at least 0.92 | 0.91316 |  | tt sample 5 | 0.91316 | 0.92753 | missed on the schematic |
-| Smallest inner-eye height over mean level spacing | at least 55 | 91.751 | % | ff_cold | 91.751 | 95.197 | met on the schematic |
-| Smallest inner-eye height over mean level spacing, mismatch | at least 55 | 94.548 | % | tt sample 5 | 94.548 | 95.273 | met on the schematic |
-| Bandwidth, input to VCSEL junction current | at least 2.8 | 2.9993 | GHz | ss_cold | 2.9993 | 2.9993 | met on the schematic |
-| Modulation current (peak to peak) at the top PGA code, 6 mA mean | at least 5 | 5.3759 | mA | ss_hot | 5.3759 | 5.3759 | met on the schematic |
-| CMFB loop phase margin | at least 60 | 72.897 | deg | ff_cold | 72.897 | 83.408 | met on the schematic |
-| Output distance from VDD/2, from 1 us after power-up | at most 30 | 18.737 | mV | ss_hot | 10.019 | 18.737 | met on the schematic |
-| Output distance from VDD/2, from 1 us after power-up, mismatch | at most 30 | 14.314 | mV | tt sample 3 | 7.3207 | 14.314 | met on the schematic |
-| Self-biased nodes (input termination, gm/gm stage outputs), change after 1 us | at most 10 | 5.4441 | mV | ff_cold | 3.6797 | 5.4441 | met on the schematic |
-| Supply power, cathode supply excluded | at most 45 | 21.688 | mW | tt | 21.688 | 21.688 | met on the schematic |
-| Model RLM minus transistor RLM (magnitude), 4 GBd PRBS7 | at most 0.02 |  |  |  |  |  | not measured |
-| Optical RLM at 6 GBd PRBS7 (model) | at least 0.95 |  |  |  |  |  | not measured (stretch) |
-| Input S11 up to 4 GHz | at most -10 | -12.184 | dB | tt | -12.184 | -12.184 | met on the schematic (stretch) |
-
-The PRBS7 eye at tt of the same circuit, from `signoff sim signoff/sawlm.toml eye --corner tt` and
-`python3 -m sawlm.plot` (the two steps of `make eye`):
+The PRBS7 eye at tt from `make eye` is in doc/eye_tt.png:
 
 ![Optical eye at tt](doc/eye_tt.png)
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts
-of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+of the specification not built yet, are listed in `signoff/pending`, which CI prints. The crossings
+of the ranges (slow and cold at 1.08 V, fast and hot at 1.08 V, passives against transistors) are
+in doc/crossings.md.
 
 ## Pins
 
@@ -73,21 +54,25 @@ of the specification not built yet, are listed in `signoff/pending`, which CI pr
 | beta[2:0] | input | large-signal gain code of the pre-distorting buffer |
 | pga[3:0] | input | modulation current code, binary, 15 is the largest |
 
-Code pins are static CMOS levels. The cathode supply must be on before vdd ramps.
+Code pins are static CMOS levels. The cathode supply must be on before vdd ramps (doc/cmfb.md
+shows what happens the other way round).
 
 ## Using it
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and the
-`signoff` command, the project's sign-off tool (`signoff help`). Two commands do all the set-up on a
+The project needs ngspice 45, OpenVAF, KLayout with its Python module, Magic and netgen, the IHP
+SG13G2 PDK under `$PDK_ROOT`, Python 3 and the `signoff` command, the project's sign-off tool
+(`signoff help`). Two commands do all the set-up on a
 fresh machine:
 
 ```
-make eye      # trims and runs the PRBS7 eye at the typical corner, writes doc/eye_tt.png
+make eye      # draws the core, trims and runs the PRBS7 eye at the typical corner, writes doc/eye_tt.png
 make check    # pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
 `.ci/run` calls `make check`. While designing, one testbench at one corner runs with
-`signoff sim signoff/sawlm.toml BENCH --corner tt --samples 0`.
+`signoff sim signoff/sawlm.toml BENCH --corner tt --samples 0`. `make layout` writes the drawn
+blocks' GDS to build/gds/, `make layout-plot` their pictures, and `make crossings` the crossings
+record.
 
 ## Layout of the project
 
@@ -95,20 +80,36 @@ make check    # pytest, then signoff run on every configuration in signoff/, the
 |---|---|
 | spice/ | one subcircuit a block, and the top level `sawlm.spice` with its wire loads |
 | models/ | the VCSEL model `vcsel.va` |
-| benches/ | ngspice testbenches, the shared board and trim includes, and the eye testbench `eye.py` |
+| layout/ | one KLayout script for each drawn block (PDBUF and PGA), and the plot script |
+| benches/ | ngspice testbenches, the shared board, DUT and trim includes, the eye testbench `eye.py`, the block testbenches of the drawn blocks, and the crossings configuration |
 | sawlm/ | Python: PRBS7 pattern, source waveforms, eye extractor, code search, eye plot |
 | tests/ | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| signoff/ | `sawlm.toml`, the locked limits and the pending list |
-| doc/ | design review table, design failure notes, plots |
+| signoff/ | `sawlm.toml` (every row of the specification), `sawlm_layout.toml` (the drawn blocks alone), the locked limits and the pending list |
+| doc/ | design review table, design failure notes, block notes (PDBUF, CMFB, layout), crossings, plots |
 
 ## How the trim works
 
 Every testbench first picks the termination code whose input resistance at 100 MHz is nearest
-50 ohm and then sets the cathode voltage for 6.0 mA of mean VCSEL current (`benches/trim.inc`).
-The eye testbench then takes the smallest pga code whose static modulation reaches 5.0 mApp at
-alpha 4 and beta 4 (or code 15, with its modulation printed, when none does), and picks the alpha
-and beta pair with the best RLM of the four static optical levels. A static level is read from
-quasi-static holds of 1 ns in the order 1, 3, 0, 2, 2, 0, 3, 1, and each level is the mean of its
-two holds, which cancels CMFB's slow drift. One PRBS7 PAM-4 transient at 4 GBd then runs at
-that pair and the extractor reports RLM (IEEE 802.3 clause 120D.3.2), the inner-eye height and
-the symbol errors.
+50 ohm. It then sets the cathode voltage for 6.0 mA on a reference VCSEL alone, its anode held at
+VDD/2 through its bond wire (`benches/trim.inc`). That voltage is the corner's setting, the same for
+every mismatch sample, so the CMFB offset, which has no trim, reaches the levels. The eye testbench
+then takes the smallest pga code whose static modulation reaches 5.0 mApp at alpha 4 and beta 4 (or
+code 15, with its modulation printed, when none does), and picks the alpha and beta pair with the
+best RLM of the four static optical levels. The search runs alpha and beta at 0, 2, 4 and 6, then
+hill climbs from the two best of those 16 pairs, about 26 pairs in all (`SAWLM_SEARCH=full` runs all
+64). A static level is read from quasi-static holds of 1 ns in the order 1, 3, 0, 2, 2, 0, 3, 1,
+and each level is the mean of its two holds, which cancels CMFB's slow drift. One PRBS7 PAM-4
+transient at 4 GBd then runs at that pair and the extractor reports RLM (IEEE 802.3 clause
+120D.3.2), the inner-eye height and the symbol errors. The eye testbench writes its static map of the
+simulated pairs to `static_map.csv` in its run folder.
+
+## Drawn core
+
+PDBUF and the PGA are drawn from the kit's PCells by one short KLayout script each, and every row of
+`signoff/sawlm.toml` simulates their extracted netlists (capacitance only). The PGA's 15 units and a
+dummy sit in a 4 x 4 common-centroid array. In PDBUF each driver sits beside its replica and each
+code bit's mirror legs are fingers of one unit device. doc/layout.md describes both.
+
+| PGA | PDBUF |
+|---|---|
+| ![PGA layout](doc/layout_pga.png) | ![PDBUF layout](doc/layout_pdbuf.png) |
