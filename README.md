@@ -68,7 +68,8 @@ Chosen codes and eye figures of the same run:
 
 The drawn blocks alone (`signoff run signoff/sawlm_layout.toml`, same CI run): LAYOUT_SUMMARY
 
-The PRBS7 eye at tt from `make eye` is in doc/eye_tt.png:
+The PRBS7 eye at tt of the same run, drawn from its record by `python3 -m sawlm.plot` (`make eye`
+runs the testbench and draws it again):
 
 ![Optical eye at tt](doc/eye_tt.png)
 
