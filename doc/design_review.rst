@@ -24,7 +24,7 @@ fixed before the first circuit. The status column gives the figures of the CI ru
      - loop bench prints loop_sign_pga0 and loop_sign_pga15 at every corner; startup bench;
        planted fault that swaps the amplifier inputs.
      - met: loop sign +1 at both codes and every corner; the planted swap is caught by startup
-       (FAULT_FIGURE) in the CI run of commit d7016d0
+       (427 to 800 mV at the four corners) in the CI run of commit d7016d0
    * - D2
      - Self-biased inverters are three times slower at slow process, cold and low supply; gain-1
        stages gave 2.2 GHz at ss_cold against 2.8 GHz.

@@ -66,7 +66,12 @@ Chosen codes and eye figures of the same run:
 | ss_hot | 15 | 5, 0 | 0.958 | 0.976 | 94.4% | 0.83% |
 | ff_cold | 7 | 6, 3 | 0.982 | 0.965 | 92.3% | 1.05% |
 
-The drawn blocks alone (`signoff run signoff/sawlm_layout.toml`, same CI run): LAYOUT_SUMMARY
+The drawn blocks alone (`signoff run signoff/sawlm_layout.toml`, same CI run) pass DRC with no
+violation and match LVS. The PGA alone gives 5.48 mApp at ss_hot (at least 5), and the planted
+layout fault is caught by LVS. PDBUF alone reaches 4.88 GHz at ss_cold against the 5.6 GHz stage
+pole that the plan budgets, which is listed as open; the whole path meets its row at 3.01 GHz.
+The CI run took 70 minutes on 8 cores, against an aim of 30, because the extracted blocks carry
+one transistor for each finger.
 
 The PRBS7 eye at tt of the same run, drawn from its record by `python3 -m sawlm.plot` (`make eye`
 runs the testbench and draws it again):
