@@ -227,6 +227,11 @@ ss_cold, mostly through the 111 fF of `out`.
 
 ### The whole driver with the extracted PDBUF
 
+The figures in this section were taken before SIGBUF was widened and the n1 wire load dropped
+to 8 fF. After those changes the CI run of commit d7016d0 reads 3.01 GHz at ss_cold on the
+extracted PDBUF and PGA (README, and the design failure notes on the bandwidth with the drawn
+core).
+
 With PDBUF's layout key in `signoff/sawlm.toml`, every row of that configuration simulates the
 extracted PDBUF and PGA and the other blocks from their schematics.
 
