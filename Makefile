@@ -1,6 +1,6 @@
 # sawlm build and checks
 PYTHON ?= python3
-OSDI := build/vcsel.osdi
+OSDI := build/vcsel.osdi build/sawlm_model.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := sawlm_pga sawlm_pdbuf
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -15,7 +15,7 @@ setup:
 
 osdi: $(OSDI)
 
-$(OSDI): models/vcsel.va
+build/%.osdi: models/%.va
 	mkdir -p build
 	openvaf -o $@ $<
 

@@ -35,12 +35,12 @@ class _Cached:
         return len(self.results)
 
 
-def read_levels(time, signal, start, hold, order=PALINDROME, window=0.4):
-    """Read the four static levels from a record of quasi-static holds.
+def hold_means(time, signal, start, hold, order, window=0.4):
+    """Mean of each level of a record of holds, levels 0 .. max(order).
 
     Hold i holds level order[i] over [start + i*hold, start + (i+1)*hold) and
     is averaged over the last `window` share of it. Each level is the mean of
-    its holds, so the palindromic order cancels a linear drift.
+    its holds, so a palindromic order cancels a linear drift.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -52,16 +52,17 @@ def read_levels(time, signal, start, hold, order=PALINDROME, window=0.4):
         raise TrimError("record time does not increase")
     if not hold > 0 or not 0 < window <= 1:
         raise TrimError(f"hold must be positive and window within (0, 1], got {hold} and {window}")
-    if any(level not in (0, 1, 2, 3) for level in order) or set(order) != {0, 1, 2, 3}:
-        raise TrimError(f"order must hold every level 0 to 3 and nothing else, got {order}")
+    count = max(order) + 1 if order else 0
+    if count < 2 or any(level not in range(count) for level in order) or set(order) != set(range(count)):
+        raise TrimError(f"order must hold every level 0 to {count - 1} and nothing else, got {order}")
 
     end = start + len(order) * hold
     slack = 1e-9 * hold
     if time[0] > start + slack or time[-1] < end - slack:
         raise TrimError(f"record spans {time[0]:.6g} to {time[-1]:.6g} s but the holds need {start:.6g} to {end:.6g} s")
 
-    sums = [0.0] * 4
-    counts = [0] * 4
+    sums = [0.0] * count
+    counts = [0] * count
     for index, level in enumerate(order):
         late = start + (index + 1 - window) * hold
         stop = start + (index + 1) * hold
@@ -71,7 +72,14 @@ def read_levels(time, signal, start, hold, order=PALINDROME, window=0.4):
         area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(points))
         sums[level] += area / (stop - late)
         counts[level] += 1
-    return tuple(float(total / count) for total, count in zip(sums, counts))
+    return tuple(float(total / number) for total, number in zip(sums, counts))
+
+
+def read_levels(time, signal, start, hold, order=PALINDROME, window=0.4):
+    """Read the four static levels from a record of quasi-static holds (see hold_means)."""
+    if set(order) != {0, 1, 2, 3}:
+        raise TrimError(f"order must hold every level 0 to 3 and nothing else, got {order}")
+    return hold_means(time, signal, start, hold, order, window)
 
 
 def choose_pga(measure, target=5.0, codes=range(16)):
