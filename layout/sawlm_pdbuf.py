@@ -1,7 +1,12 @@
 # sawlm_pdbuf layout: pre-distorting gm/gm buffer in four device rows, its resistors and two coupling MIMs
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (extend_stripes, gate_bar, label, layer, layout, mos, place, rect, stack,
+                 stripe, tap_rail, tap_stripes, vias, write)
 
 OUTPUT = "build/gds/sawlm_pdbuf.gds"
 
@@ -106,14 +111,6 @@ ROWS = [
 
 PORTS = ["in", "out", "alpha2", "alpha1", "alpha0", "beta2", "beta1", "beta0", "vdd", "vss"]
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
-    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
-    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "metal3.pin": (30, 2), "metal5.pin": (67, 2),
-}
-
 # row geometry, in um from the bottom of a row
 SOURCE_STRAP = 1.3
 DRAIN_STRAP = 2.1
@@ -129,76 +126,7 @@ TRUNK_X = -3.6
 TRUNK_PITCH = 0.8
 RAIL_LEFT = -2.8
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 top = layout.create_cell("sawlm_pdbuf")
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def vias(name, x1, y1, x2, y2, margin=0.06):
-    """Fill a rectangle with 0.19 um cuts, spaced wider in arrays over 3 x 3."""
-    size = 0.19
-    for pitch in (0.41, 0.48):
-        columns = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
-        if columns <= 3 or rows <= 3:
-            break
-    x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
-    y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
-            rect(name, x, y, x + size, y + size)
-
-
-def stack(x, y, lowest, highest):
-    """Via stack from metal LOWEST up to metal HIGHEST at (x, y), with pads of legal area."""
-    for level in range(lowest, highest):
-        rect("via%d" % level, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if level > lowest:
-            rect("metal%d" % level, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
-def label(name, metal, x1, y1, x2, y2):
-    rect(metal + ".pin", x1, y1, x2, y2)
-    centre = pya.DVector((x1 + x2) / 2, (y1 + y2) / 2)
-    top.shapes(layer[metal + ".pin"]).insert(pya.DText(name, pya.DTrans(centre)))
-
-
-def place(child, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
-
-
-# kit PCells
-# The PCells draw broken devices without an error for some widths, so we check each
-# device's active area, stripes, contacts and fingers before anything is strapped to it.
-def mos(kind, width, length, fingers):
-    cell = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % width, "l": "%gu" % length, "ng": str(fingers)})
-    pitch = length + 0.38
-    finger = width / fingers
-    activ = pya.Region(cell.begin_shapes_rec(layer["activ"])).merged()
-    stripes = pya.Region(cell.begin_shapes_rec(layer["metal1"])).merged()
-    contacts = pya.Region(cell.begin_shapes_rec(layer["cont"]))
-    gates = pya.Region(cell.begin_shapes_rec(layer["poly"])).merged()
-    box = activ.bbox().to_dtype(layout.dbu)
-    problems = []
-    if abs(box.width() - (0.3 + pitch * fingers)) > 1e-3 or abs(box.height() - finger) > 0.01:
-        problems.append("active area %s" % box)
-    if stripes.count() != fingers + 1:
-        problems.append("%d source and drain stripes" % stripes.count())
-    if any(contacts.interacting(pya.Region(stripe)).is_empty() for stripe in stripes.each()):
-        problems.append("a stripe without contacts")
-    if gates.count() != fingers:
-        problems.append("%d gate fingers" % gates.count())
-    if problems:
-        raise RuntimeError("%s w=%g ng=%d is broken: %s" % (kind, width, fingers, ", ".join(problems)))
-    return cell, box.height(), pitch
-
 
 # device rows
 # Every device has its source stripes on a metal2 strap (or run down into the rail), its
@@ -209,13 +137,13 @@ row_y = 0.0
 row_right = 0.0
 for kind, names in ROWS:
     rail = "vss" if kind == "n" else "vdd"
-    cells = {name: mos("nmos" if kind == "n" else "pmos", *DEVICES[name][3:]) for name in names}
+    devices = {name: mos("nmos" if kind == "n" else "pmos", *DEVICES[name][3:]) for name in names}
     nets = []
     for name in names:
         for net in DEVICES[name][:3]:
             if net != rail and net not in nets:
                 nets.append(net)
-    tallest = max(height for _, height, _ in cells.values())
+    tallest = max(device.finger for device in devices.values())
     row_height = max(ACTIVE_Y + tallest + 1.2, TRACK_Y + TRACK_PITCH * len(nets) + 0.6)
     track_y = {net: row_y + TRACK_Y + TRACK_PITCH * i for i, net in enumerate(nets)}
     stubs = {net: [] for net in nets}
@@ -223,44 +151,31 @@ for kind, names in ROWS:
     x = DEVICE_X
     for name in names:
         drain, gate, source = DEVICES[name][:3]
-        cell, finger, pitch = cells[name]
-        length, fingers = DEVICES[name][4:]
+        device = devices[name]
         active_y = row_y + ACTIVE_Y
-        place(cell, x, active_y)
+        place(top, device.cell, x, active_y)
         gate_x = x + 0.59
         drain_x = gate_x + STUB_PITCH
         source_x = drain_x + STUB_PITCH
-        right = max(x + 0.3 + pitch * fingers, source_x + 0.3)
+        right = max(x + 0.3 + device.pitch * device.fingers, source_x + 0.3)
 
         # gate bar
-        edge = active_y + finger
-        bar_right = max(x + 0.34 + pitch * (fingers - 1) + length, x + 0.94)
-        rect("poly", x + 0.34, edge + 0.10, bar_right, edge + 0.48)
-        contact_x = x + 0.41
-        while contact_x + 0.16 <= bar_right - 0.07 + 1e-6:
-            rect("cont", contact_x, edge + 0.25, contact_x + 0.16, edge + 0.41)
-            contact_x += 0.4
-        rect("metal1", x + 0.34, edge + 0.20, bar_right, edge + 0.46)
-        stack(gate_x, edge + 0.33, 1, 3)
-        stubs[gate].append((gate_x, edge + 0.33))
+        bar_y = gate_bar(top, device, x, active_y + device.finger)
+        stack(top, gate_x, bar_y, 1, 3)
+        stubs[gate].append((gate_x, bar_y))
 
         # source and drain straps
         for terminal, net, strap_y, stub_x in (("source", source, SOURCE_STRAP, source_x),
                                                ("drain", drain, DRAIN_STRAP, drain_x)):
-            ks = range(0 if terminal == "source" else 1, fingers + 1, 2)
-            for k in ks:
-                stripe_x = x + 0.15 + pitch * k
-                if net == rail:
-                    rect("metal1", stripe_x - 0.08, row_y + 0.4, stripe_x + 0.08, active_y)
-                    continue
-                rect("metal1", stripe_x - 0.08, row_y + strap_y - 0.2, stripe_x + 0.08, active_y)
-                rect("metal1", stripe_x - 0.105, row_y + strap_y - 0.2, stripe_x + 0.105, row_y + strap_y + 0.2)
-                rect("via1", stripe_x - 0.095, row_y + strap_y - 0.095, stripe_x + 0.095, row_y + strap_y + 0.095)
+            ks = range(0 if terminal == "source" else 1, device.fingers + 1, 2)
             if net == rail:
+                extend_stripes(top, device, x, ks, row_y + 0.4, active_y)
                 continue
-            xs = [x + 0.15 + pitch * k for k in ks] + [stub_x]
-            rect("metal2", min(xs) - 0.15, row_y + strap_y - 0.2, max(xs) + 0.15, row_y + strap_y + 0.2)
-            stack(stub_x, row_y + strap_y, 2, 3)
+            extend_stripes(top, device, x, ks, row_y + strap_y - 0.2, active_y)
+            tap_stripes(top, device, x, ks, row_y + strap_y - 0.2, row_y + strap_y + 0.2)
+            xs = [stripe(device, x, k) for k in ks] + [stub_x]
+            rect(top, "metal2", min(xs) - 0.15, row_y + strap_y - 0.2, max(xs) + 0.15, row_y + strap_y + 0.2)
+            stack(top, stub_x, row_y + strap_y, 2, 3)
             stubs[net].append((stub_x, row_y + strap_y))
         x = right + SLOT_GAP
 
@@ -268,25 +183,16 @@ for kind, names in ROWS:
     for net, points in stubs.items():
         y = track_y[net]
         for stub_x, stub_y in points:
-            rect("metal3", stub_x - 0.15, min(stub_y, y) - 0.15, stub_x + 0.15, max(stub_y, y + 0.2) + 0.15)
-            rect("via3", stub_x - 0.095, y - 0.095, stub_x + 0.095, y + 0.095)
+            rect(top, "metal3", stub_x - 0.15, min(stub_y, y) - 0.15, stub_x + 0.15, max(stub_y, y + 0.2) + 0.15)
+            rect(top, "via3", stub_x - 0.095, y - 0.095, stub_x + 0.095, y + 0.095)
         tracks.setdefault(net, []).append((y, min(p[0] for p in points), max(p[0] for p in points)))
 
     # tap rail, its well and its supply strap
-    rect("activ", RAIL_LEFT, row_y + 0.2, x, row_y + 0.6)
-    if kind == "n":
-        rect("psd", RAIL_LEFT - 0.15, row_y + 0.05, x + 0.15, row_y + 0.75)
-    else:
-        rect("nwell", RAIL_LEFT - 0.35, row_y - 0.15, x + 0.35, row_y + row_height - 0.55)
-    contact_x = RAIL_LEFT + 0.12
-    while contact_x + 0.16 <= x - 0.12:
-        rect("cont", contact_x, row_y + 0.32, contact_x + 0.16, row_y + 0.48)
-        contact_x += 0.4
-    rect("metal1", RAIL_LEFT, row_y + 0.1, x, row_y + 0.7)
-    rect("metal2", RAIL_LEFT, row_y + 0.1, x, row_y + 0.7)
-    vias("via1", RAIL_LEFT, row_y + 0.1, x, row_y + 0.7)
+    tap_rail(top, "ptap" if kind == "n" else "ntap", RAIL_LEFT, x, row_y)
+    if kind == "p":
+        rect(top, "nwell", RAIL_LEFT - 0.35, row_y - 0.15, x + 0.35, row_y + row_height - 0.55)
     strap = VSS_STRAP if kind == "n" else VDD_STRAP
-    vias("via2", strap[0], row_y + 0.1, strap[1], row_y + 0.7)
+    vias(top, "via2", strap[0], row_y + 0.1, strap[1], row_y + 0.7)
 
     row_right = max(row_right, x)
     row_y += row_height
@@ -299,7 +205,7 @@ def resistor(width, length, bends):
     stripe = round((length - bends * (2 * width + BEND_SPACE)) / (bends + 1), 3)
     cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % stripe,
                                                    "b": str(bends), "ps": "%gu" % BEND_SPACE})
-    body = pya.Region(cell.begin_shapes_rec(layout.layer(128, 0))).merged()
+    body = pya.Region(cell.begin_shapes_rec(layer["polyres"])).merged()
     if body.count() != 1 or abs(body.area() * layout.dbu ** 2 / (width * length) - 1) > 0.01:
         raise RuntimeError("rppd w=%g l=%g b=%d is broken" % (width, length, bends))
     return cell
@@ -312,9 +218,9 @@ def contacts(cell, transform):
 
 def riser(net, x, y, track_y):
     """Metal3 from a contact up to a metal4 track of its own."""
-    stack(x, y, 1, 3)
-    rect("metal3", x - 0.15, y - 0.15, x + 0.15, track_y + 0.15)
-    rect("via3", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+    stack(top, x, y, 1, 3)
+    rect(top, "metal3", x - 0.15, y - 0.15, x + 0.15, track_y + 0.15)
+    rect(top, "via3", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
     tracks.setdefault(net, []).append((track_y, x, x))
 
 
@@ -328,15 +234,15 @@ for name, (first, second, width, length, bends) in RESISTORS.items():
     cell = resistor(width, length, bends)
     span = cell.dbbox().width()
     transform = pya.DTrans(3, False, pya.DVector(1.0, band_y + span))
-    place(cell, 1.0, band_y + span, 3)
+    place(top, cell, 1.0, band_y + span, 3)
     pads = contacts(cell, transform)
     band_top = band_y + span + 1.0
     if bends:
         for net, pad in zip((second, first), pads):
-            stack(pad.center().x, pad.center().y, 1, 4)
+            stack(top, pad.center().x, pad.center().y, 1, 4)
             tracks.setdefault(net, []).append((pad.center().y, pad.center().x, pad.center().x))
     else:
-        stack(pads[0].center().x, pads[0].bottom + 0.3, 1, 4)
+        stack(top, pads[0].center().x, pads[0].bottom + 0.3, 1, 4)
         tracks.setdefault(first, []).append((pads[0].bottom + 0.3, pads[0].center().x, pads[0].center().x))
         riser(second, pads[1].center().x, pads[1].bottom + 0.3, band_top)
     band_y = band_top + 1.0
@@ -347,7 +253,7 @@ track_y = band_y + 3.0
 for name in short:
     first, second, width, length, bends = RESISTORS[name]
     cell = resistor(width, length, bends)
-    place(cell, x, band_y + 0.7)
+    place(top, cell, x, band_y + 0.7)
     pads = contacts(cell, pya.DTrans(pya.DVector(x, band_y + 0.7)))
     for net, pad, offset in ((first, pads[0], 0.2), (second, pads[-1], 0.8)):
         riser(net, pad.left + offset, pad.center().y, track_y)
@@ -358,11 +264,11 @@ band_y = track_y + 0.5
 # supply straps, with the resistors' supply tracks landing on them
 top_y = band_y
 for net, strap in (("vss", VSS_STRAP), ("vdd", VDD_STRAP)):
-    rect("metal3", strap[0], 0.0, strap[1], top_y)
-    label(net, "metal3", strap[0], top_y - 1.5, strap[1], top_y - 0.5)
+    rect(top, "metal3", strap[0], 0.0, strap[1], top_y)
+    label(top, net, "metal3", strap[0], top_y - 1.5, strap[1], top_y - 0.5)
     for y, x1, x2 in tracks.pop(net):
-        rect("metal4", strap[0], y - 0.15, x2 + 0.15, y + 0.15)
-        vias("via3", strap[0], y - 0.15, strap[1], y + 0.15, margin=0.055)
+        rect(top, "metal4", strap[0], y - 0.15, x2 + 0.15, y + 0.15)
+        vias(top, "via3", strap[0], y - 0.15, strap[1], y + 0.15, margin=0.055)
 
 # MIM capacitors right of the driver rows, bottom plates joined for in
 # Each top plate leaves on topmetal1 to a metal5 island and a metal5 jog down to its gate track.
@@ -371,21 +277,21 @@ cap_y = 0.6
 jog_x = {"gp": row_right + 1.0, "gn": row_right + 3.0}
 for name, (plate, bottom, size) in CAPACITORS.items():
     cell = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % size, "l": "%gu" % size})
-    if abs(pya.Region(cell.begin_shapes_rec(layout.layer(36, 0))).area() * layout.dbu ** 2 - size * size) > 0.01:
+    if abs(pya.Region(cell.begin_shapes_rec(layer["mim"])).area() * layout.dbu ** 2 - size * size) > 0.01:
         raise RuntimeError("cmim %g is broken" % size)
-    place(cell, cap_x, cap_y)
+    place(top, cell, cap_x, cap_y)
     y_track = [y for y, _, _ in tracks[plate]][0]
     island_y = min(max(y_track, cap_y + 2.0), cap_y + size - 2.0)
     x = jog_x[plate]
-    rect("topmetal1", x - 1.0, island_y - 1.0, cap_x + 2.0, island_y + 1.0)
-    rect("topvia1", x - 0.21, island_y - 0.21, x + 0.21, island_y + 0.21)
-    rect("metal5", x - 0.8, island_y - 0.8, x + 0.8, island_y + 0.8)
-    rect("metal5", x - 0.3, min(island_y, y_track) - 0.3, x + 0.3, max(island_y, y_track) + 0.3)
-    rect("via4", x - 0.095, y_track - 0.095, x + 0.095, y_track + 0.095)
+    rect(top, "topmetal1", x - 1.0, island_y - 1.0, cap_x + 2.0, island_y + 1.0)
+    rect(top, "topvia1", x - 0.21, island_y - 0.21, x + 0.21, island_y + 0.21)
+    rect(top, "metal5", x - 0.8, island_y - 0.8, x + 0.8, island_y + 0.8)
+    rect(top, "metal5", x - 0.3, min(island_y, y_track) - 0.3, x + 0.3, max(island_y, y_track) + 0.3)
+    rect(top, "via4", x - 0.095, y_track - 0.095, x + 0.095, y_track + 0.095)
     tracks[plate] = [(y, x1, max(x2, x)) if y == y_track else (y, x1, x2) for y, x1, x2 in tracks[plate]]
     if name == "xncap":
-        rect("metal5", cap_x, cap_y + size + 0.6, cap_x + size, cap_y + size + 1.8)
-        label("in", "metal5", cap_x + 1.0, cap_y + size + 0.6, cap_x + size - 1.0, cap_y + size + 1.8)
+        rect(top, "metal5", cap_x, cap_y + size + 0.6, cap_x + size, cap_y + size + 1.8)
+        label(top, "in", "metal5", cap_x + 1.0, cap_y + size + 0.6, cap_x + size - 1.0, cap_y + size + 1.8)
     cap_y += size + 2.4
 
 # metal4 tracks, with a metal5 trunk left of the rows for every net that leaves its row
@@ -394,18 +300,16 @@ for net in sorted(tracks):
     places = tracks[net]
     if len(places) == 1 and net not in PORTS:
         y, x1, x2 = places[0]
-        rect("metal4", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
+        rect(top, "metal4", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
         continue
     x = TRUNK_X - TRUNK_PITCH * trunk
     trunk += 1
     ys = [y for y, _, _ in places]
     for y, x1, x2 in places:
-        rect("metal4", x - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
-        rect("via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("metal5", x - 0.2, min(ys) - 0.3, x + 0.2, max(ys) + 0.3)
+        rect(top, "metal4", x - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
+        rect(top, "via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(top, "metal5", x - 0.2, min(ys) - 0.3, x + 0.2, max(ys) + 0.3)
     if net in PORTS:
-        label(net, "metal5", x - 0.2, min(ys) - 0.3, x + 0.2, min(ys) + 0.3)
+        label(top, net, "metal5", x - 0.2, min(ys) - 0.3, x + 0.2, min(ys) + 0.3)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-print("wrote %s, %.1f x %.1f um" % (OUTPUT, top.dbbox().width(), top.dbbox().height()))
+write(top, OUTPUT)
