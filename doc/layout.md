@@ -1,5 +1,12 @@
 # Drawn core
 
+Each drawn block has its own KLayout script in `layout/`, which reads as the drawing of that
+block. Both import `layout/kit.py`, which holds the kit's layer numbers and the small helpers
+they share: rectangles, via arrays and stacks, port labels, the MOS PCells with their check,
+gate bars, stripe straps and tap rails. Placement and routing stay in the block scripts. Each
+script finds the module in its own folder, so `klayout -zz -r layout/sawlm_pga.py` works from
+any working directory.
+
 ## PGA
 
 `layout/sawlm_pga.py` draws sawlm_pga from the kit's nmos and pmos PCells (`make layout`,
