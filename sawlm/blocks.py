@@ -1,0 +1,325 @@
+"""Block simulations of the driver at one corner, the behavioural model's fits, and the model on the bench board."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import eye, trim
+from . import model as fit
+from .bench import bits, run_deck, top_level
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = (0, 4, 7)
+MID = 4
+# input sweep about the termination's own bias, 1.3 times the outer levels at in
+IN_RANGE = 0.2
+IN_STEP = 0.005
+HOLD = 0.5e-9
+HOLD_STEP = "50p"
+LEVELS = 9
+OUT_RANGE = 0.25
+PGA_STEPS = 11
+CMFB_RANGE = 0.1
+CMFB_SPREAD = 0.01
+SPOT = 2e9
+RESPONSE_TOP = 16e9
+
+
+class Fitter:
+    """Block simulations of the driver at one corner, and the model parameters fitted to them."""
+
+    def __init__(self, folder, header, netlist, prefix="fit_"):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.prefix = prefix
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.parameters = {}
+        self.figures = {}
+        self.runs = 0
+
+    def deck(self, name, body, control):
+        self.runs += 1
+        lines = [f"sawlm model fit {name}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                 "vdd vdd 0 dc {vdd}"] + body + [".control", "set wr_vecnames"] + control + [".endc", ".end"]
+        return run_deck(self.folder, self.prefix + name, lines)
+
+    def read(self, name, count):
+        return fit.read_record(self.folder / f"{self.prefix}{name}.dat", count)
+
+    @staticmethod
+    def code_sources(term, alpha, beta, pga):
+        lines = []
+        for name, code, count in (("term", term, 3), ("alpha", alpha, 3), ("beta", beta, 3), ("pga", pga, 4)):
+            for index, bit in zip(reversed(range(count)), bits(code, count)):
+                lines.append(f"v{name}{index} {name}{index} 0 dc {'{vdd}' if bit else 0}")
+        return lines
+
+    @staticmethod
+    def code_alters(name, code, count):
+        return [f"alter v{name}{index} dc = {'$&vsupply' if bit else 0}"
+                for index, bit in zip(reversed(range(count)), bits(code, count))]
+
+    def chain(self):
+        """The core with in and out held: termination, SIGBUF and small-signal responses."""
+        core = ["xcore in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd 0 sawlm_core",
+                ".csparam vsupply={vdd}", "vin in 0 dc {vdd/2} ac 1", "vout out 0 dc {vdd/2} ac 0"]
+        body = [top_level()] + self.code_sources(0, MID, MID, 15) + core
+        control = []
+        low, high = self.vdd / 2 - 0.35, self.vdd / 2 + 0.35
+        for code in range(8):
+            control += self.code_alters("term", code, 3)
+            control += [f"dc vin {low:.4f} {high:.4f} {IN_STEP}",
+                        f"wrdata {self.prefix}term{code}.dat i(vin) v(xcore.n1) i(vdd) i(vout)"]
+        control += self.code_alters("term", MID, 3)
+        control += ["ac dec 40 10k 40g",
+                    "let sig_real = real(v(xcore.n1) / v(in))", "let sig_imag = imag(v(xcore.n1) / v(in))",
+                    "let pd_real = real(v(xcore.n2) / v(xcore.n1))", "let pd_imag = imag(v(xcore.n2) / v(xcore.n1))",
+                    "let in_susceptance = imag(-i(vin) / v(in))",
+                    f"wrdata {self.prefix}ac_chain.dat sig_real sig_imag pd_real pd_imag in_susceptance",
+                    "alter vin ac = 0", "alter vout ac = 1",
+                    "ac dec 10 1g 4g",
+                    "let out_susceptance = imag(-i(vout) / v(out))",
+                    f"wrdata {self.prefix}ac_out.dat out_susceptance"]
+        self.deck("chain", body, control)
+
+        # termination: current into in, bit-linear in the code
+        curves = {code: self.read(f"term{code}", 4) for code in range(8)}
+        volts, values = curves[MID]
+        in_ref = fit.crossing(volts, -values[0], 0.0, "termination current")
+        self.parameters["in_ref_v"] = in_ref
+        self.parameters["in_range_v"] = IN_RANGE
+        rows, currents = [], []
+        for code, (volts, values) in curves.items():
+            inside = np.abs(volts - in_ref) <= IN_RANGE
+            x = volts[inside] - in_ref
+            fit.polynomial(x, -values[0][inside], 3, f"termination at code {code}", slope=1)
+            flags = [1.0] + [float(bit) for bit in reversed(bits(code, 3))]
+            for value, current in zip(x, -values[0][inside]):
+                rows.append([flag * value ** power for power in range(4) for flag in flags])
+                currents.append(current)
+        solution, *_ = np.linalg.lstsq(np.array(rows), np.array(currents), rcond=None)
+        error = float(np.max(np.abs(np.array(rows) @ solution - np.array(currents))))
+        units = ["a", "a_v", "a_v2", "a_v3"]
+        for power in range(4):
+            for part, prefix in enumerate(("term", "term_bit0", "term_bit1", "term_bit2")):
+                self.parameters[f"{prefix}_c{power}_{units[power]}"] = float(solution[4 * power + part])
+        self.figures["term_fit_error_ua"] = error * 1e6
+
+        # SIGBUF static transfer
+        volts, values = curves[MID]
+        inside = np.abs(volts - in_ref) <= IN_RANGE
+        coefficients = fit.polynomial(volts[inside] - in_ref, values[1][inside], 5, "SIGBUF transfer", slope=-1)
+        for power, unit in enumerate(("v", "v_v", "1_v", "1_v2", "1_v3", "1_v4")):
+            self.parameters[f"sigbuf_c{power}_{unit}"] = float(coefficients[power])
+        self.figures["sigbuf_gain"] = float(coefficients[1])
+        self.figures["sigbuf_fit_error_mv"] = fit.polynomial_error(volts[inside] - in_ref, values[1][inside], coefficients) * 1e3
+        supply = float(np.interp(in_ref, volts, -values[2]))
+        pga_idle = float(np.interp(in_ref, volts, values[3]))
+
+        # responses, the coupling high-pass and the pin capacitances
+        freq, values = self.read("ac_chain", 5)
+        sig_response = values[0] + 1j * values[1]
+        pd_response = values[2] + 1j * values[3]
+        _, sig_pole = fit.corners(freq, np.abs(sig_response), "SIGBUF response", 1e8)
+        coupling, pd_pole = fit.corners(freq, np.abs(pd_response), "PDBUF response", 1e8)
+        if coupling is None:
+            raise fit.FitError("PDBUF response shows no coupling high-pass above 10 kHz")
+        self.parameters["coupling_tau_s"] = fit.tau(coupling)
+        for stage, response, low in (("sigbuf", sig_response, 1e8), ("pdbuf", pd_response, 2e8)):
+            band = (freq >= low) & (freq <= RESPONSE_TOP)
+            _, zero, total, product, error = fit.second_order(freq[band], response[band], f"{stage} response")
+            self.parameters.update({f"{stage}_zero_s": zero, f"{stage}_pole_sum_s": total,
+                                    f"{stage}_pole_product_s2": product})
+            self.figures[f"{stage}_response_error_pct"] = 100 * error
+        in_c = float(np.interp(SPOT, freq, values[4])) / (2 * math.pi * SPOT)
+        if in_c <= 0:
+            raise fit.FitError(f"input capacitance {in_c:.3g} F is not positive")
+        self.parameters["in_c_f"] = in_c
+        freq, values = self.read("ac_out", 1)
+        self.out_c = float(np.interp(SPOT, freq, values[0])) / (2 * math.pi * SPOT)
+        self.figures.update(sigbuf_bw_ghz=sig_pole / 1e9, pdbuf_bw_ghz=pd_pole / 1e9,
+                            coupling_corner_mhz=coupling / 1e6, in_c_ff=in_c * 1e15)
+        self.chain_supply = supply - pga_idle
+        return in_ref
+
+    def pdbuf(self, in_ref):
+        """PDBUF transfer at the grid pairs, read from quasi-static holds of the core."""
+        order = fit.staircase(LEVELS)
+        levels = np.linspace(-IN_RANGE, IN_RANGE, LEVELS)
+        points = [(0.0, in_ref)]
+        start = HOLD
+        for index, level in enumerate(order):
+            edge = start + index * HOLD
+            points += [(edge, points[-1][1]), (edge + 40e-12, in_ref + levels[level])]
+        stop = start + len(order) * HOLD
+        points.append((stop, points[-1][1]))
+        source = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+        body = [top_level()] + self.code_sources(MID, MID, MID, 15) + [
+            "xcore in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd 0 sawlm_core",
+            ".csparam vsupply={vdd}", f"vin in 0 dc {in_ref:.6f} pwl({source})", "vout out 0 dc {vdd/2}"]
+        control = []
+        for alpha in GRID:
+            for beta in GRID:
+                control += self.code_alters("alpha", alpha, 3) + self.code_alters("beta", beta, 3)
+                control += [f"tran {HOLD_STEP} {stop:.6g}",
+                            f"wrdata {self.prefix}holds_{alpha}{beta}.dat v(xcore.n1) v(xcore.n2) i(vout)"]
+        self.deck("holds", body, control)
+
+        coupling_tau = self.parameters["coupling_tau_s"]
+        outputs = []
+        for alpha in GRID:
+            for beta in GRID:
+                time, values = self.read(f"holds_{alpha}{beta}", 3)
+                swing = values[0] - fit.low_pass(time, values[0], coupling_tau)
+                x, y = fit.hold_points(time, swing, values[1], start, HOLD, order)
+                # SIGBUF inverts, so the swing falls as the input level rises
+                x, y = x[::-1], y[::-1]
+                coefficients = fit.polynomial(x, y, 5, f"PDBUF transfer at alpha {alpha}, beta {beta}", slope=-1)
+                for power, unit in enumerate(("v", "v_v", "1_v", "1_v2", "1_v3", "1_v4")):
+                    self.parameters[f"pdbuf_a{alpha}_b{beta}_c{power}_{unit}"] = float(coefficients[power])
+                outputs += [y.min(), y.max()]
+                if (alpha, beta) == (MID, MID):
+                    self.figures["pdbuf_gain_44"] = float(coefficients[1])
+                    self.figures["pdbuf_gain_44_holds"] = float((y[-1] - y[0]) / (x[-1] - x[0]))
+                    self.figures["pdbuf_fit_error_mv"] = fit.polynomial_error(x, y, coefficients) * 1e3
+                    self.parameters["coupled_range_v"] = float(max(-x[0], x[-1]))
+        return min(outputs), max(outputs)
+
+    def pga(self, low, high):
+        """PGA alone: output current against its input and its output voltage."""
+        margin = 0.05
+        low, high = low - margin, high + margin
+        reference = (low + high) / 2
+        body = self.code_sources(0, 0, 0, 15) + [
+            ".csparam vsupply={vdd}", "xpga pin pout pga3 pga2 pga1 pga0 vdd 0 sawlm_pga",
+            f"vpin pin 0 dc {reference:.6f}", "vpout pout 0 dc {vdd/2}"]
+        step = (high - low) / 60
+        control = []
+        outs = np.linspace(-OUT_RANGE, OUT_RANGE, PGA_STEPS)
+        for index, out in enumerate(outs):
+            control += [f"alter vpout dc = {self.vdd / 2 + out:.6f}", f"dc vpin {low:.6f} {high:.6f} {step:.6g}",
+                        f"wrdata {self.prefix}pga_y{index}.dat i(vpout)"]
+        control += [f"alter vpout dc = {self.vdd / 2:.6f}"]
+        for code in (1, 2, 4, 8, 0):
+            control += self.code_alters("pga", code, 4)
+            control += [f"dc vpin {low:.6f} {high:.6f} {step:.6g}", f"wrdata {self.prefix}pga_code{code}.dat i(vpout)"]
+        self.deck("pga", body, control)
+
+        xs, ys, currents = [], [], []
+        for index, out in enumerate(outs):
+            volts, values = self.read(f"pga_y{index}", 1)
+            current = values[0]
+            fit.polynomial(volts, current, 1, f"PGA current at out {out:+.3f} V", slope=-1)
+            xs.append(volts - reference)
+            ys.append(np.full(volts.shape, out))
+            currents.append(current)
+        surface, error = fit.pga_surface(np.concatenate(xs), np.concatenate(ys), np.concatenate(currents))
+        for i in range(6):
+            for j in range(3):
+                unit = "a" if i + j == 0 else ("a_v" if i + j == 1 else f"a_v{i + j}")
+                self.parameters[f"pga_x{i}_y{j}_{unit}"] = float(surface[i][j])
+        self.parameters.update(pga_ref_v=reference, pga_range_v=(high - low) / 2, out_range_v=OUT_RANGE)
+        self.figures["pga_fit_error_ua"] = error * 1e6
+
+        # units of each code bit, from the transconductance over the sweep
+        volts, values = self.read("pga_code0", 1)
+        leak = values[0]
+        full = fit.slope(volts, currents[PGA_STEPS // 2] - leak, "PGA at pga 15")
+        self.figures["pga_gm_ms"] = -full * 1e3
+        for bit, code in enumerate((1, 2, 4, 8)):
+            volts, values = self.read(f"pga_code{code}", 1)
+            units = 15 * fit.slope(volts, values[0] - leak, f"PGA at pga {code}") / full
+            if units <= 0:
+                raise fit.FitError(f"PGA bit {bit} turns on {units:.3g} units")
+            self.parameters[f"pga_bit{bit}_units"] = units
+            self.figures[f"pga_bit{bit}_units"] = units
+
+    def cmfb(self):
+        """CMFB alone with out held: mean current against out, its time constant and capacitance."""
+        body = [".csparam vsupply={vdd}", "xcmfb out vdd 0 sawlm_cmfb", "vout out 0 dc {vdd/2} ac 1"]
+        half = self.vdd / 2
+        control = [f"dc vout {half - CMFB_RANGE:.6f} {half + CMFB_RANGE:.6f} 0.5m",
+                   f"wrdata {self.prefix}cmfb_dc.dat i(vout) i(vdd)",
+                   "ac dec 40 1k 4g",
+                   "let conductance = real(-i(vout) / v(out))",
+                   "let susceptance = imag(-i(vout) / v(out))",
+                   f"wrdata {self.prefix}cmfb_ac.dat conductance susceptance"]
+        # output conductance at a spot frequency against the mean current, over out
+        for index, volts in enumerate(np.linspace(half - CMFB_SPREAD, half + CMFB_SPREAD, 5)):
+            control += [f"alter vout dc = {volts:.6f}", "op", "let current = i(vout)", "echo spot_current = $&current",
+                        "ac dec 10 1g 4g", "let conductance = real(-i(vout) / v(out))",
+                        f"wrdata {self.prefix}cmfb_spot{index}.dat conductance"]
+        log = self.deck("cmfb", body, control)
+        spot_currents = [float(value) for value in re.findall(r"(?m)^spot_current = (\S+)", log)]
+
+        volts, values = self.read("cmfb_dc", 2)
+        current = values[0]
+        top, bottom = current.max(), current.min()
+        if top - bottom < 4e-3:
+            raise fit.FitError(f"CMFB current spans only {1e3 * (top - bottom):.3g} mA over out +-{CMFB_RANGE} V")
+        linear = (current > bottom + 0.2 * (top - bottom)) & (current < top - 0.2 * (top - bottom))
+        gain = -fit.slope(volts[linear], current[linear], "CMFB current")
+        if gain <= 0:
+            raise fit.FitError(f"CMFB current rises with out ({-gain:.3g} A/V), the loop would be positive")
+        middle = float(np.interp(half, volts, current))
+        self.parameters.update(cmfb_i_a=middle, cmfb_g_a_v=gain,
+                               cmfb_range_v=float(volts[linear].max() - volts[linear].min()) / 2)
+        cmfb_supply = float(np.interp(half, volts, -values[1])) - middle
+
+        freq, values = self.read("cmfb_ac", 2)
+        low = values[0][0]
+        if abs(low - gain) > 0.3 * gain:
+            raise fit.FitError(f"CMFB conductance {low:.3g} S at {freq[0]:.3g} Hz against {gain:.3g} S from the sweep")
+        pole = fit.crossing(np.log(freq), -values[0], -low / math.sqrt(2), "CMFB conductance")
+        self.parameters["cmfb_tau_s"] = fit.tau(math.exp(pole))
+        cmfb_c = float(np.interp(SPOT, freq, values[1])) / (2 * math.pi * SPOT)
+        if len(spot_currents) != 5:
+            raise fit.FitError(f"CMFB spot runs printed {len(spot_currents)} currents, not 5")
+        conductances = []
+        for index in range(5):
+            freq, values = self.read(f"cmfb_spot{index}", 1)
+            conductances.append(float(np.interp(SPOT, freq, values[0])))
+        per_amp, output_conductance = np.polyfit(spot_currents, conductances, 1)
+        if not 0 < output_conductance + per_amp * middle < low:
+            raise fit.FitError(f"CMFB output conductance {output_conductance + per_amp * middle:.3g} S at {SPOT:.3g} Hz "
+                               f"against {low:.3g} S at DC")
+        self.parameters.update(cmfb_g_out_a_v=float(output_conductance), cmfb_g_out_per_a_1_v=float(per_amp))
+        self.parameters["out_c_f"] = self.out_c + cmfb_c
+        self.parameters["vdd_i_a"] = self.chain_supply + cmfb_supply
+        self.figures.update(cmfb_g_a_v=gain, cmfb_g_out_6ma_ms=(output_conductance + per_amp * 6e-3) * 1e3, cmfb_tau_us=self.parameters["cmfb_tau_s"] * 1e6,
+                            out_c_ff=self.parameters["out_c_f"] * 1e15)
+
+    def run(self):
+        in_ref = self.chain()
+        low, high = self.pdbuf(in_ref)
+        self.pga(low, high)
+        self.cmfb()
+        missing = [name for name in self.expected() if name not in self.parameters]
+        if missing:
+            raise fit.FitError(f"parameters not fitted: {', '.join(missing)}")
+        return self.parameters
+
+    @staticmethod
+    def expected():
+        text = (ROOT / "models" / "sawlm_model.va").read_text()
+        return re.findall(r"parameter real (\w+)", text)
+
+
+def model_dut(card_path):
+    return [f'.include "{card_path}"',
+            "ndut in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd 0 sawlm_fitted"]
+
+
+def trim_model(bench):
+    """The eye trim on the model: term and cathode, pga, then every pair's static levels."""
+    bias = bench.trim_bias()
+    pga, imod, reached = trim.choose_pga(bench.modulation, target=5.0)
+    pairs = [(alpha, beta) for alpha in range(8) for beta in range(8)]
+    levels = bench.static_levels("pairs", pairs, pga, "v(popt)")
+    static = {pair: eye.rlm(found) for pair, found in levels.items()}
+    best = max(static, key=lambda pair: (static[pair], -pair[0], -pair[1]))
+    return bias, pga, imod, reached, best, static
