@@ -10,6 +10,7 @@ vsource src 0 dc 0 ac 1
 .control
 ac dec 50 100meg 30g
 let gain = mag(v(ij))
+wrdata ac_response.dat gain
 meas ac gain_ref find gain at=100meg
 let corner_gain = gain_ref / sqrt(2)
 meas ac bw when gain=corner_gain fall=1
