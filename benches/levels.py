@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""sawlm static optical levels against alpha and against beta, at the eye bench's trim, for the datasheet."""
+
+import csv
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sawlm import eye, trim  # noqa: E402
+from sawlm.bench import MID, Bench  # noqa: E402
+
+# alpha swept at mid beta, then beta at mid alpha; the mid pair is in both
+PAIRS = [(alpha, MID) for alpha in trim.CODES] + [(MID, beta) for beta in trim.CODES if beta != MID]
+
+
+def write_levels(path, levels):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["alpha", "beta", "level0", "level1", "level2", "level3", "es1", "es2", "static_rlm"])
+        for (alpha, beta), values in sorted(levels.items()):
+            es1, es2 = eye.inner_shares(values)
+            writer.writerow([alpha, beta] + [f"{value:.6g}" for value in (*values, es1, es2, eye.rlm_of_shares(es1, es2))])
+
+
+def main():
+    bench = Bench()
+    bias = bench.trim_bias()
+    pga, imod, reached = trim.choose_pga(bench.modulation, target=5.0)
+
+    # all 15 pairs in one ngspice run
+    levels = bench.static_levels("sweep", PAIRS, pga, "v(popt)")
+    write_levels(bench.folder / "levels.csv", levels)
+
+    rlms = {pair: eye.rlm(values) for pair, values in levels.items()}
+    figures = {
+        "term_code": bench.term,
+        "term_rin_ohm": float(bias["term_rin_ohm"]),
+        "cathode_v": bench.cathode,
+        "pga_code": pga,
+        "pga_imod_ma": imod,
+        "pga_reached": int(reached),
+        "level0_min_mw": min(values[0] for values in levels.values()),
+        "level0_max_mw": max(values[0] for values in levels.values()),
+        "level3_min_mw": min(values[3] for values in levels.values()),
+        "level3_max_mw": max(values[3] for values in levels.values()),
+        "static_rlm_min": min(rlms.values()),
+        "static_rlm_max": max(rlms.values()),
+        "pairs_simulated": len(levels),
+        "ngspice_runs": bench.runs,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
