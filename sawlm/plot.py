@@ -167,7 +167,7 @@ def read_levels(path):
     return levels
 
 
-def plot_levels(path, output, table=None, log=None, middle=4):
+def plot_levels(path, output, table=None, log=None, title="tt", middle=4):
     """Two panels: the levels against alpha at beta `middle`, and against beta at alpha `middle`."""
     levels = read_levels(path)
     sweeps = (("alpha", [(code, middle) for code in range(8)]), ("beta", [(middle, code) for code in range(8)]))
@@ -192,7 +192,7 @@ def plot_levels(path, output, table=None, log=None, middle=4):
     panels[0].set_ylabel("optical power (mW)")
     handles, labels = panels[0].get_legend_handles_labels()
     figure.legend(handles[::-1], labels[::-1], fontsize=8, loc="center right")
-    figure.suptitle(f"Static optical levels, tt ({trim})" if trim else "Static optical levels, tt", fontsize=10)
+    figure.suptitle(f"Static optical levels, {title}" + (f"\n{trim}" if trim else ""), fontsize=10)
     figure.tight_layout(rect=(0, 0, 0.87, 1))
     figure.savefig(output)
     plt.close(figure)
@@ -234,12 +234,14 @@ def main(argv=None):
     if argv[:1] == ["levels"]:
         parser = argparse.ArgumentParser(prog="python3 -m sawlm.plot levels",
                                          description="plot the static levels against alpha and beta")
-        parser.add_argument("run", help="run folder of the levels bench (holds levels.csv and command.log)")
+        parser.add_argument("runs", help="--out folder of the levels run")
+        parser.add_argument("--corner", default="tt")
         parser.add_argument("--output", default="doc/levels_alpha_beta.png")
         parser.add_argument("--table", help="markdown table of the plotted levels")
         arguments = parser.parse_args(argv[1:])
-        run = Path(arguments.run)
-        plot_levels(run / "levels.csv", arguments.output, arguments.table, log=run / "command.log")
+        run = Path(arguments.runs) / "spec" / "levels" / arguments.corner
+        plot_levels(run / "levels.csv", arguments.output, arguments.table, log=run / "command.log",
+                    title=f"{arguments.corner}, {Path(arguments.runs).name}")
         print(f"wrote {arguments.output} from {run}")
         return 0
 
