@@ -54,6 +54,8 @@ def main():
         "beta_code": beta,
     }
     figures.update(fitter.figures)
+    for block, current in fitter.supply(model.term, alpha, beta, pga).items():
+        figures[f"{block}_supply_ma"] = current * 1e3
     figures["ngspice_runs"] = fitter.runs + model.runs + transistors.runs
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

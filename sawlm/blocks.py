@@ -115,6 +115,7 @@ class Fitter:
         coefficients = fit.polynomial(volts[inside] - in_ref, values[1][inside], 5, "SIGBUF transfer", slope=-1)
         for power, unit in enumerate(("v", "v_v", "1_v", "1_v2", "1_v3", "1_v4")):
             self.parameters[f"sigbuf_c{power}_{unit}"] = float(coefficients[power])
+        self.sigbuf_transfer = coefficients
         self.figures["sigbuf_gain"] = float(coefficients[1])
         self.figures["sigbuf_fit_error_mv"] = fit.polynomial_error(volts[inside] - in_ref, values[1][inside], coefficients) * 1e3
         supply = float(np.interp(in_ref, volts, -values[2]))
@@ -147,37 +148,40 @@ class Fitter:
         return in_ref
 
     def pdbuf(self, in_ref):
-        """PDBUF transfer at the grid pairs, read from quasi-static holds of the core."""
+        """PDBUF alone: its transfer at the grid pairs, read from quasi-static holds.
+
+        Its input steps through SIGBUF's output at evenly spaced levels of the input pin.
+        """
+        sigbuf = self.sigbuf_transfer
+        idle = sigbuf[0]
         order = fit.staircase(LEVELS)
-        levels = np.linspace(-IN_RANGE, IN_RANGE, LEVELS)
-        points = [(0.0, in_ref)]
+        levels = np.polynomial.polynomial.polyval(np.linspace(IN_RANGE, -IN_RANGE, LEVELS), sigbuf)
+        points = [(0.0, idle)]
         start = HOLD
         for index, level in enumerate(order):
             edge = start + index * HOLD
-            points += [(edge, points[-1][1]), (edge + 40e-12, in_ref + levels[level])]
+            points += [(edge, points[-1][1]), (edge + 40e-12, levels[level])]
         stop = start + len(order) * HOLD
         points.append((stop, points[-1][1]))
         source = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
-        body = [top_level()] + self.code_sources(MID, MID, MID, 15) + [
-            "xcore in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd 0 sawlm_core",
-            ".csparam vsupply={vdd}", f"vin in 0 dc {in_ref:.6f} pwl({source})", "vout out 0 dc {vdd/2}"]
+        body = self.code_sources(MID, MID, MID, 15) + [
+            "xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd 0 sawlm_pdbuf",
+            ".csparam vsupply={vdd}", f"vin n1 0 dc {idle:.6f} pwl({source})"]
         control = []
         for alpha in GRID:
             for beta in GRID:
                 control += self.code_alters("alpha", alpha, 3) + self.code_alters("beta", beta, 3)
                 control += [f"tran {HOLD_STEP} {stop:.6g}",
-                            f"wrdata {self.prefix}holds_{alpha}{beta}.dat v(xcore.n1) v(xcore.n2) i(vout)"]
+                            f"wrdata {self.prefix}holds_{alpha}{beta}.dat v(n1) v(n2)"]
         self.deck("holds", body, control)
 
         coupling_tau = self.parameters["coupling_tau_s"]
         outputs = []
         for alpha in GRID:
             for beta in GRID:
-                time, values = self.read(f"holds_{alpha}{beta}", 3)
+                time, values = self.read(f"holds_{alpha}{beta}", 2)
                 swing = values[0] - fit.low_pass(time, values[0], coupling_tau)
                 x, y = fit.hold_points(time, swing, values[1], start, HOLD, order)
-                # SIGBUF inverts, so the swing falls as the input level rises
-                x, y = x[::-1], y[::-1]
                 coefficients = fit.polynomial(x, y, 5, f"PDBUF transfer at alpha {alpha}, beta {beta}", slope=-1)
                 for power, unit in enumerate(("v", "v_v", "1_v", "1_v2", "1_v3", "1_v4")):
                     self.parameters[f"pdbuf_a{alpha}_b{beta}_c{power}_{unit}"] = float(coefficients[power])
@@ -303,10 +307,41 @@ class Fitter:
             raise fit.FitError(f"parameters not fitted: {', '.join(missing)}")
         return self.parameters
 
+    def supply(self, term, alpha, beta, pga):
+        """Supply current of each block at its idle point, each on a supply of its own, at the codes given."""
+        in_ref = self.parameters["in_ref_v"]
+        weights = {code: weight for code, weight in zip(GRID, grid_weights(alpha))}
+        idle = sum(weights[a] * weight_b * self.parameters[f"pdbuf_a{a}_b{b}_c0_v"]
+                   for a in GRID for b, weight_b in zip(GRID, grid_weights(beta)))
+        body = self.code_sources(term, alpha, beta, pga) + [".csparam vsupply={vdd}"]
+        for block in ("term", "sigbuf", "pdbuf", "pga", "cmfb"):
+            body.append(f"vdd_{block} vdd_{block} 0 dc {{vdd}}")
+        body += ["xterm in term2 term1 term0 vdd_term 0 sawlm_term", f"vin in 0 dc {in_ref:.6f}",
+                 "xsigbuf in n1 vdd_sigbuf 0 sawlm_sigbuf",
+                 f"xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd_pdbuf 0 sawlm_pdbuf",
+                 "xpga n2copy out pga3 pga2 pga1 pga0 vdd_pga 0 sawlm_pga", f"vn2 n2copy 0 dc {idle:.6f}",
+                 "vout out 0 dc {vdd/2}", "xcmfb cmfbout vdd_cmfb 0 sawlm_cmfb", "vcmfb cmfbout 0 dc {vdd/2}"]
+        control = ["op"] + [f"echo supply_{block} = $&i(vdd_{block})" for block in ("term", "sigbuf", "pdbuf", "pga", "cmfb")]
+        control += ["echo output_pga = $&i(vout)", "echo output_cmfb = $&i(vcmfb)"]
+        log = self.deck("supply", body, control)
+        found = {name: float(value) for name, value in re.findall(r"(?m)^(supply_\w+|output_\w+) = (\S+)", log)}
+        if len(found) != 7:
+            raise fit.FitError(f"the supply deck printed {len(found)} of 7 currents")
+        # current from each block's supply, less what its output sends into a held node
+        currents = {block: -found[f"supply_{block}"] for block in ("term", "sigbuf", "pdbuf")}
+        currents["pga"] = -found["supply_pga"] - max(found["output_pga"], 0.0)
+        currents["cmfb"] = -found["supply_cmfb"] - found["output_cmfb"]
+        return currents
+
     @staticmethod
     def expected():
         text = (ROOT / "models" / "sawlm_model.va").read_text()
         return re.findall(r"parameter real (\w+)", text)
+
+
+def grid_weights(code):
+    """Quadratic weights of the grid codes 0, 4 and 7 at `code`, as the model interpolates."""
+    return ((code - 4) * (code - 7) / 28, code * (code - 7) / -12, code * (code - 4) / 21)
 
 
 def model_dut(card_path):
