@@ -29,9 +29,13 @@ layout-plot: layout
 pytest: setup osdi
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, then the open items
+# The configurations run side by side, so that the drawn blocks' checks take the cores that the
+# long eye runs leave idle; each one's output is printed when it ends.
 signoff: osdi layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build; status=0; runs=""; \
+	for config in $(CONFIGS); do log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
+	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: pytest signoff

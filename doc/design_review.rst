@@ -33,10 +33,10 @@ afa3975 unless it names another run.
      - Poles budgeted from the device fT at each corner; a gate resistor on each gm/gm load adds
        a zero.
      - ac bench at ss_cold; attempts recorded in the design failure notes.
-     - met on the drawn core, 3.01 GHz at ss_cold (CI run); stage poles at ss_cold 5.74 GHz
-       (SIGBUF), 5.09 GHz (PDBUF) and 10.7 GHz (`in`), at tt 10.9, 8.7 and 10.3 GHz (one-off
-       stage-pole deck on the previous PDBUF sizing); the ss 1.08 V -10 C crossing reads
-       1.36 GHz, listed
+     - met on the drawn core, 3.01 GHz at ss_cold (CI run); stage poles at ss_cold 5.73 GHz
+       (SIGBUF), 5.11 GHz (PDBUF) and 10.7 GHz (`in`), at tt 10.9, 8.76 and 10.3 GHz (one-off
+       stage-pole deck on the tree of commit 5ea4f12, recentred PDBUF); the ss 1.08 V -10 C
+       crossing reads 1.36 GHz, listed
    * - D3
      - A 100 nF board capacitor kept `in` moving for 10 us after power-up.
      - serious
@@ -44,7 +44,8 @@ afa3975 unless it names another run.
      - startup bench at every corner and 16 mismatch samples.
      - startup met (CI run, README); the tt eye with the source idling at level 0 misses: RLM
        0.712 and 16% wander in the usual record, 0.941 after 450 ns of data, so the benches idle
-       the source at the level mean and the miss is listed (design failure notes)
+       the source at the level mean, and the datasheet makes DC-balanced data with the source
+       idling at the level mean an operating condition (design failure notes)
    * - D4
      - The CMFB budget contradicted itself: 20 dB of loop gain with a 300 ns filter gave 3.4% of
        baseline wander and up to 27 mV of static error.
@@ -61,8 +62,9 @@ afa3975 unless it names another run.
      - serious
      - Code 15 sized for about 6 mApp of junction current at ss_hot.
      - imod bench at ss_hot.
-     - met on the drawn core (5.23 mApp at ss_hot, CI run); junction over PGA current 0.80 at
-       ss_hot (one-off probe deck on the previous PDBUF sizing)
+     - met on the drawn core (5.23 mApp at ss_hot, CI run); junction over PGA current 0.801 at
+       ss_hot, 6.53 mApp of PGA current for 5.23 of junction current (one-off probe deck on the
+       tree of commit 5ea4f12, recentred PDBUF)
    * - D6
      - No pga code reached 5.0 mApp, so the eye rows had no run.
      - serious
@@ -89,15 +91,16 @@ afa3975 unless it names another run.
      - serious
      - The imod bench reads its levels with the same quasi-static holds as the eye trim.
      - imod bench; comparison with the eye's step-3 modulation at tt.
-     - imod bench at tt 7.470 mApp against 7.47 mApp from the eye's step-3 read at pga 15, both
-       on the drawn core (CI run of commit d7016d0, previous PDBUF sizing)
+     - imod bench at tt 7.497 mApp (tree of commit 5ea4f12) against 7.498 mApp from the eye's
+       step-3 read at pga 15 (eye run on commit 66ff902), both on the drawn core with the
+       recentred PDBUF
 
 Review of the first cut and of the revised PDBUF
 ------------------------------------------------
 
 The first cut was read as landed, with the 64-pair maps and eye runs of its signoff run. Its
-findings R1 to R6 follow, with D10 and D11 from the review of the revised PDBUF and the two cases
-C1 and C2 from a second reading of the plan.
+findings R1 to R6 follow, with D10 and D11 from the review of the revised PDBUF, D12 on the
+model's PDBUF fit, and the two cases C1 and C2 from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +190,17 @@ C1 and C2 from a second reading of the plan.
      - met: gate R C about 100 ns at tt with the recentred sizing (106 and 102 ns with wcs
        passives at 85 C on the previous sizing); bias_error_mv 4.9 to 5.3 at the corners; wander
        1.09% of the outer spacing at ff_cold (CI run)
+   * - D12
+     - In a DC sweep the PDBUF coupling capacitors are open and its gates stay at their bias, so
+       a model fitted from DC sweeps gets a flat PDBUF and a record with one level.
+     - serious
+     - The model testbench reads PDBUF from quasi-static holds, its input swing high-passed by
+       the coupling time constant from an AC run, and the model carries that high-pass.
+     - model testbench at tt: fitted PDBUF gain at alpha 4 and beta 4 against the transistors'
+       holds and AC gain; model_rlm.
+     - met: slope at the idle point -0.703 against -0.701 from the AC run, secant over the outer
+       holds -0.7385 fitted and read; model_rlm 0.0019 (model testbench run on the tree of commit
+       5c520bc)
    * - C1
      - The startup bench named no codes. At pga 15 the board tail reaches `out` with a gain of
        about 3, and a 1 MHz loop leaves 25 to 37 mV at 1 us, so a bench at the eye code passes

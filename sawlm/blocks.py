@@ -130,6 +130,7 @@ class Fitter:
         if coupling is None:
             raise fit.FitError("PDBUF response shows no coupling high-pass above 10 kHz")
         self.parameters["coupling_tau_s"] = fit.tau(coupling)
+        self.pdbuf_ac_gain = float(np.interp(2e8, freq, values[2]))
         for stage, response, low in (("sigbuf", sig_response, 1e8), ("pdbuf", pd_response, 2e8)):
             band = (freq >= low) & (freq <= RESPONSE_TOP)
             _, zero, total, product, error = fit.second_order(freq[band], response[band], f"{stage} response")
@@ -187,8 +188,12 @@ class Fitter:
                     self.parameters[f"pdbuf_a{alpha}_b{beta}_c{power}_{unit}"] = float(coefficients[power])
                 outputs += [y.min(), y.max()]
                 if (alpha, beta) == (MID, MID):
+                    # slope at the idle point, against the AC gain; secant over the outer holds, fitted and read
+                    ends = np.polynomial.polynomial.polyval(x[[0, -1]], coefficients)
                     self.figures["pdbuf_gain_44"] = float(coefficients[1])
-                    self.figures["pdbuf_gain_44_holds"] = float((y[-1] - y[0]) / (x[-1] - x[0]))
+                    self.figures["pdbuf_gain_44_ac"] = self.pdbuf_ac_gain
+                    self.figures["pdbuf_secant_44_fit"] = float((ends[1] - ends[0]) / (x[-1] - x[0]))
+                    self.figures["pdbuf_secant_44_holds"] = float((y[-1] - y[0]) / (x[-1] - x[0]))
                     self.figures["pdbuf_fit_error_mv"] = fit.polynomial_error(x, y, coefficients) * 1e3
                     self.parameters["coupled_range_v"] = float(max(-x[0], x[-1]))
         return min(outputs), max(outputs)

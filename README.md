@@ -121,21 +121,22 @@ make check    # pytest, then signoff run on every configuration in signoff/, the
 
 `.ci/run` calls `make check`. While designing, one testbench at one corner runs with
 `signoff sim signoff/sawlm.toml BENCH --corner tt --samples 0`. `make layout` writes the drawn
-blocks' GDS to build/gds/, `make layout-plot` their pictures, and `make crossings` the crossings
-record.
+blocks' GDS to build/gds/, `make layout-plot` their pictures, `make crossings` the crossings
+record, `make model-records` the long PRBS7 records on the model, and `make datasheet-plots` the
+datasheet's response and level curves.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level `sawlm.spice` with its wire loads |
-| models/ | the VCSEL model `vcsel.va` |
-| layout/ | one KLayout script for each drawn block (PDBUF and PGA), and the plot script |
-| benches/ | ngspice testbenches, the shared board, DUT and trim includes, the eye testbench `eye.py`, the block testbenches of the drawn blocks, the PDBUF bias deck, and the crossings configuration |
-| sawlm/ | Python: PRBS7 pattern, source waveforms, eye extractor, code search, eye plot |
+| models/ | the VCSEL model `vcsel.va` and the driver's behavioural model `sawlm_model.va` |
+| layout/ | one KLayout script for each drawn block (PDBUF and PGA), their shared layer table and helpers `kit.py`, and the plot script |
+| benches/ | ngspice testbenches, the shared board, DUT and trim includes, the eye and model testbenches `eye.py` and `model.py`, the block testbenches of the drawn blocks, the PDBUF bias deck, and the configurations outside CI (crossings, model records, datasheet curves) |
+| sawlm/ | Python: PRBS7 pattern, source waveforms, eye extractor, code search, deck runner, block fits of the model, plots |
 | tests/ | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | signoff/ | `sawlm.toml` (every row of the specification), `sawlm_layout.toml` (the drawn blocks alone), the locked limits and the pending list |
-| doc/ | design review table, design failure notes, block notes (PDBUF, CMFB, layout), crossings, plots |
+| doc/ | datasheet, design review table, design failure notes, block notes (PDBUF, CMFB, layout), crossings, model records, datasheet curves, plots |
 
 ## How the trim works
 

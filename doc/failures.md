@@ -27,7 +27,7 @@ With 290 ohm gate resistors the ac bench showed 2.4 dB of peaking at ff_cold, an
 read a static RLM of 0.931 but a PRBS7 RLM of only 0.884 at the chosen pair (`signoff sim ... eye
 --corner ff_cold`). Cause: the overshoot of the peaked response moves the level means at the
 sampling instant by several percent of a spacing. Fix: 240 ohm, which gives 1.75 dB of peaking
-at ff_cold and 3.00 GHz at ss_cold. The same eye run then read 0.924 (static 0.931).
+at ff_cold and 3.00 GHz at ss_cold (1.94 dB on the drawn core of commit d965f20, Datasheet curves). The same eye run then read 0.924 (static 0.931).
 
 ## Static RLM far below 0.92 at the first sizing
 
@@ -676,3 +676,57 @@ The eye figures of this section were run with the PRBS7 record at 5 ps. The same
 record at 3 ps (`signoff sim signoff/sawlm.toml eye --corner C --samples 0`, on a merge of this
 work into the tree of commit 188d798) chose the same pairs and read 0.979 at tt, 0.942 at
 ss_cold, 0.971 at ss_hot and 0.968 at ff_cold, all with zero symbol errors.
+
+## Behavioural model against the transistors
+
+The model testbench fits the model at tt from block runs, trims the model on its own static
+levels, and runs the PRBS7 pattern on the model and on the transistors at the codes it chose. The
+notes below follow the development runs on the block records of one run folder (scratch replays
+of the fits, then `signoff sim signoff/sawlm.toml model --corner tt --samples 0`).
+
+### 1. CMFB without its output conductance (miss)
+
+The first model carried CMFB as a current source driven only by its filtered sense of `out`. Its
+trim chose pga 8 (5.33 mApp) where the transistors need pga 10, and at the transistors' codes
+(term 2, alpha 4, beta 4, pga 10) the static swing at `out` read 0.394 V against 0.316 V. SIGBUF
+and PDBUF levels agreed within 1 mV and the PGA current agreed within 10 uA, so the error sat at
+`out`. The CMFB output device has a drain conductance of 6.5 mS at 2 GHz, which the loop cannot
+see. We added it as a second term of the CMFB current.
+
+### 2. Output conductance at the wrong current (miss)
+
+Read with `out` held at VDD/2, the CMFB source carried 9.3 mA in open loop, and its conductance
+there (6.5 mS) made the model's swing 8.6% low (0.289 V against 0.316 V). Five spot runs over
++-10 mV of `out` show the conductance following the current (0.4 mS at 0.2 mA, 6.5 mS at 9.3 mA,
+12.7 mS at 20.6 mA), and in the circuit the source carries about 5 mA. The model now takes a
+conductance linear in the current, fitted to those five runs (4.3 mS at 6 mA at tt). The swing
+then read 0.323 V against 0.316 V.
+
+### 3. One pole for each stage (miss of the target, met the row)
+
+With each stage's response taken as one pole at its -3 dB frequency (11.1 GHz for SIGBUF and
+11.2 GHz for PDBUF at tt), the model chose the transistors' pair (4, 3) at pga 10 and read PRBS7
+RLM 0.994 against 0.9785, an error of 0.016, although its static RLM was 0.004 below theirs. The
+AC runs show why. SIGBUF rises by 9% and PDBUF by 27% between 100 MHz and 4 GHz (the zeros of the
+loads' gate resistors), with group delays of 20 to 37 ps near 3 GHz against 14 ps for the single
+poles, and the transistors' RLM changes by up to 0.01 from one sampling instant to the next
+20 ps away. Each stage now has a zero and two poles, fitted to its complex response from 0.1 GHz
+(SIGBUF) or 0.2 GHz (PDBUF) to 16 GHz. The error fell to 0.0045 with the same codes.
+
+### 4. Where the fit reads PDBUF (fixed)
+
+With PDBUF read from 0.5 ns holds of the whole core (tree of commit d970f48, run model2), the
+model's trim chose alpha 4, beta 4 (static RLM 0.9806 against 0.9822 at beta 3), and the error
+was 0.0037 (0.9690 against 0.9727). PDBUF is now read alone from an ideal source stepping through
+SIGBUF's fitted output levels, since its input is a pair of MIM plates and its transfer does not
+depend on what drives it. The holds then cost 1 minute of CPU against 3, and the run of the tree
+of commit 5c520bc (model3) chose alpha 4, beta 3 and read 0.9805 against 0.9785, an error of
+0.0019, with RLM 0.959 at 6 GBd. The whole testbench took 8.1 CPU minutes, 6.3 of them in the
+transistors' PRBS7 record.
+
+### Still open
+
+The second-order fits leave 10% (SIGBUF) and 17% (PDBUF) of the peak response at their worst
+frequency, because the gain rises slowly from 100 MHz to 1 GHz, which no single zero follows. The
+PGA surface is fitted within 66 uA over its whole input and output range. The model is fitted at
+one corner only, as the specification asks.

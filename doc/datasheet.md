@@ -1,0 +1,207 @@
+# sawlm datasheet
+
+sawlm is a PAM-4 VCSEL driver macro for IHP SG13G2. It takes a 4 GBd PAM-4 signal from a 50 ohm
+source and drives the anode of an 850 nm multimode VCSEL with four current levels, so that the
+four optical levels come out evenly spaced. The signal path is built from CMOS inverters on
+sg13_lv devices at 1.2 V. It is linear, but the VCSEL's light compresses at high current, so a
+pre-distorting gm/gm buffer (PDBUF) bends the levels back. Two 3-bit codes shape it: alpha moves
+its transition point and beta sets its large-signal gain. The codes, the termination and the
+modulation current are trimmed at each corner from the four static optical levels.
+
+The macro has no logic and no clock. Every code pin is a static CMOS level that the user's
+register drives, and each block buffers its own code bits. The user chip provides the cathode
+supply of the VCSEL and sets it so that the mean VCSEL current is 6 mA.
+
+## Block diagram
+
+```
+                       alpha[2:0] beta[2:0]          pga[3:0]
+                                |                       |
+in --+--- sawlm_sigbuf --- sawlm_pdbuf ------------ sawlm_pga ---------+--- out (VCSEL anode)
+     |    gm/gm stage      pre-distorting gm/gm     15 inverter units  |
+     |                     stage                                       |
+ sawlm_term                                                       sawlm_cmfb
+ 1/gm, self-biased                                                holds out at VDD/2,
+     |                                                            sources the mean current
+ term[2:0]
+```
+
+The path inverts three times, so the light falls as the input voltage rises. A transmitter that
+sends optical symbol k drives input level 3 - k. CMFB holds the DC of `out` at VDD/2 through a
+slow loop and sources the VCSEL's mean current, so the PGA carries only the modulation.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.20 V, 1.08 to 1.32 V |
+| vss | ground | |
+| in | input | PAM-4 from a 50 ohm source, AC-coupled on the board; self-biased near VDD/2 |
+| out | output | VCSEL anode, through the pad and bond wire; DC held at VDD/2 |
+| term[2:0] | input | termination code, binary; more code, lower input resistance |
+| alpha[2:0] | input | transition-point code of PDBUF; a step moves the two inner optical levels in opposite directions |
+| beta[2:0] | input | large-signal gain code of PDBUF; low codes expand the outer levels, high codes compress them |
+| pga[3:0] | input | modulation current code, binary, 15 units at code 15 |
+
+## Operating conditions and board
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -10 to 85 C |
+| Symbol rate | 4 GBd (8 Gb/s); 6 GBd shown on the model |
+| Input swing at `in` | 300 mVpp, four equally spaced levels (600 mVpp open circuit from 50 ohm), 40 ps edges |
+| Board coupling at `in` | at most 2.2 nF in series with the source |
+| Pads and bond wires | 150 fF of pad and 0.5 nH of bond wire at `in` and at `out` |
+| VCSEL | 850 nm multimode, about 60 ohm and 16 GHz at 6 mA (the model in models/vcsel.va) |
+| VCSEL mean current | 6.0 mA, set by the cathode voltage (about -1.41 V at tt) |
+| Modulation | at least 5.0 mApp of junction current at the trimmed pga code |
+
+The cathode supply must be on before vdd ramps. The data must be DC-balanced and the source
+must idle at the mean of its four levels before data starts, because the 2.2 nF coupling and the
+CMFB loop (a time constant of about 15 us) hold the mean. A source that idles at level 0 for the
+whole lead-in shifts the levels: the tt eye then read RLM 0.712 at the start of the data and 0.941
+after 450 ns (design failure notes, D3).
+
+## Results
+
+The table gives every row of the specification. Transistor figures come from the CI run of
+commit 95d44cf (`.ci/run` on a clean clone, `signoff run signoff/sawlm.toml`), with PDBUF and the
+PGA simulated from their extracted layouts (capacitance only) and the termination, SIGBUF and
+CMFB from their schematics with junction areas and estimated wire loads. The model rows come
+from the model testbench run of the tree of commit 5c520bc (`signoff sim signoff/sawlm.toml model
+--corner tt --samples 0`). Mismatch rows run 8 or 16 fixed-seed samples at tt.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Symbols misread, PRBS7 at 4 GBd | 0 | 0 | every corner | extracted core |
+| Optical RLM, 4 GBd PRBS7, after trim | at least 0.92 | 0.942 | ss_cold | extracted core |
+| Optical RLM, mismatch | at least 0.92 | 0.969 | tt, sample 5 | extracted core |
+| Smallest inner eye over mean level spacing | at least 55% | 91.5% | ff_cold | extracted core |
+| Smallest inner eye, mismatch | at least 55% | 91.9% | tt, sample 5 | extracted core |
+| Bandwidth, input to junction current | at least 2.8 GHz | 3.01 GHz | ss_cold | extracted core |
+| Modulation at pga 15, 6 mA mean | at least 5.0 mApp | 5.23 mApp | ss_hot | extracted core |
+| CMFB phase margin | at least 60 deg | 72.7 deg | ff_cold | extracted core |
+| `out` from VDD/2, 1 us after power-up | at most 30 mV | 11.2 mV | ff_cold | extracted core |
+| Same, mismatch | at most 30 mV | 8.3 mV | tt, sample 8 | extracted core |
+| Self-biased nodes, change after 1 us | at most 10 mV | 5.3 mV | ff_cold | extracted core |
+| Supply power, cathode supply excluded | at most 45 mW | 24.3 mW | tt | extracted core |
+| Model RLM minus transistor RLM | at most 0.02 | 0.0019 | tt | model and extracted core |
+| RLM at 6 GBd (stretch) | at least 0.95 | 0.959 | tt | model |
+| Input S11 up to 4 GHz (stretch) | at most -10 dB | -11.0 dB | tt | extracted core |
+
+The bandwidth row is set at slow process and -10 C. At ss_hot (1.08 V, 85 C), the modulation
+condition, the bandwidth is 2.30 GHz, which the row does not judge (Datasheet curves).
+
+## Trim
+
+Every testbench first picks the termination code nearest 50 ohm at 100 MHz and sets the cathode
+voltage for 6.0 mA on a VCSEL of its own with its anode held at VDD/2. The eye testbench then
+takes the smallest pga code whose static modulation reaches 5.0 mApp at alpha 4 and beta 4, and
+the alpha and beta pair with the best RLM of the four static optical levels. The termination and
+cathode figures below are from the ac runs of the Datasheet curves (commit d965f20, the same trim
+as the eye testbench), the rest from the eye testbench of the CI run of commit 95d44cf.
+
+| Corner | term | Input resistance | Cathode | pga | alpha, beta | Static RLM | PRBS7 RLM | Inner eye |
+|---|---|---|---|---|---|---|---|---|
+| tt (1.20 V, 27 C) | 2 | 52.3 ohm | -1.412 V | 10 | 4, 3 | 0.986 | 0.979 | 92.6% |
+| ss_cold (1.20 V, -10 C) | 6 | 46.8 ohm | -1.447 V | 12 | 2, 1 | 0.984 | 0.942 | 91.6% |
+| ss_hot (1.08 V, 85 C) | 7 | 52.4 ohm | -1.417 V | 15 | 3, 1 | 0.970 | 0.971 | 95.2% |
+| ff_cold (1.32 V, -10 C) | 0 | 51.2 ohm | -1.387 V | 7 | 4, 2 | 0.983 | 0.968 | 91.5% |
+
+Over the 8 mismatch samples at tt the eye chose alpha 4 with beta 3 or 4 at pga 10 or 11. At
+ss_cold the PRBS7 record is more expansive than the static holds, so the chosen pair reads 0.042
+below its static RLM (design failure notes).
+
+![Static optical levels against alpha and beta at tt](levels_alpha_beta.png)
+
+The plot shows the four static optical levels at tt against alpha (beta 4) and against beta
+(alpha 4), at term 2 and pga 10 (Datasheet curves). Alpha moves both outer levels up together,
+which moves the transition point, and beta opens the outer spacing from 1.84 mW at beta 0 to
+3.30 mW at beta 7.
+
+## Eye and small-signal response
+
+![Optical eye at tt](eye_tt.png)
+
+The PRBS7 eye at tt on the extracted core (CI run of commit afa3975, the same figures as 95d44cf),
+drawn from its optical record by `python3 -m sawlm.plot`.
+
+![Small-signal response at the corners](ac_corners.png)
+
+The response from the 50 ohm source to the VCSEL junction current at pga 15, relative to 100 MHz
+(Datasheet curves, commit d965f20): 5.21 GHz at tt with 0.5 dB of peaking, 3.01 GHz at ss_cold,
+2.30 GHz at ss_hot and 7.99 GHz at ff_cold with 1.9 dB of peaking.
+
+## Power
+
+Supply current of each block at tt at its idle point, each block on a supply of its own (model
+testbench run of the tree of commit 5c520bc, term 2, alpha 4, beta 3, pga 10):
+
+| Block | Current |
+|---|---|
+| Termination | 0.96 mA |
+| SIGBUF | 2.84 mA |
+| PDBUF | 3.69 mA |
+| PGA, through current | 1.55 mA |
+| CMFB amplifier, bias and divider | 0.93 mA |
+| VCSEL mean current, through CMFB and the PGA | 6.0 mA |
+
+The power testbench reads 24.3 mW from vdd at tt over 127 PRBS7 symbols at pga 15 and beta 7
+(CI run of commit 95d44cf), against 45 mW.
+
+## Behavioural model
+
+`models/sawlm_model.va` is a continuous-time Verilog-A model of the whole driver with the same
+pins, compiled by OpenVAF (`make osdi` writes build/sawlm_model.osdi). It holds these parts:
+
+| Part | Model |
+|---|---|
+| Termination | current into `in`, a cubic in its voltage, one term for the fixed part and each code bit; a capacitance |
+| SIGBUF | a quintic in the input voltage, then a zero and two poles |
+| PDBUF coupling | a high-pass with the gates' time constant |
+| PDBUF | a quintic in the coupled swing, given at alpha and beta 0, 4 and 7 and interpolated in both codes, then a zero and two poles |
+| PGA | current at pga 15, a quintic in the input times a quadratic in `out`, scaled by the units that each code bit turns on |
+| `out` | the capacitance of the PGA, CMFB and wiring |
+| CMFB | the mean current against its filtered sense of `out`, with its time constant, and its output conductance |
+
+Its parameters are fitted at one corner from block simulations (`sawlm/blocks.py`): DC sweeps of
+the termination and SIGBUF and AC runs of the core with `in` and `out` held, quasi-static holds of
+PDBUF alone at the nine grid pairs (a DC sweep leaves PDBUF flat, D12), DC sweeps of the PGA alone
+over its input and output, and DC, AC and spot runs of CMFB alone. The model is valid at the
+corner where it was fitted and within the input range of the fits.
+
+To use it, run `signoff sim signoff/sawlm.toml model --corner CORNER --samples 0` (or any
+configuration with the wanted corner), which writes `model_card.inc` into the run folder. Load the
+compiled model with `osdi build/sawlm_model.osdi` in `.spiceinit`, include the card and place the
+driver:
+
+```
+.include model_card.inc
+ndrv in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd vss sawlm_fitted
+```
+
+The model testbench trims the model on its own static levels, then runs the same PRBS7 pattern,
+board and VCSEL on the model and on the transistors at those codes. At tt it chose term 2, pga 10,
+alpha 4 and beta 3, the same codes as the eye testbench, and read RLM 0.9805 on the model against
+0.9785 on the transistors, inner eyes of 93.4% and 92.6%, and zero symbol errors on both. The
+whole testbench takes about 8 CPU minutes, 6 of them in the transistors' record. The model's
+development is in the design failure notes.
+
+## Long records on the model
+
+`make model-records` fits the model at tt and runs the PRBS7 pattern at 4, 6 and 8 GBd at every
+alpha and beta pair. Its results are in Model records (doc/model_records.md and the CSV beside it,
+with the run that made them).
+
+## Not yet met
+
+These items stand in signoff/pending, which CI prints with every run.
+
+| Item | Figure |
+|---|---|
+| PDBUF alone, bandwidth into the PGA at ss_cold (a budget of the plan) | 4.90 GHz against 5.6 GHz; the whole path meets its row at 3.01 GHz |
+| beta code 4 optimal at no corner (review P2) | best beta 3, 1, 1 and 2 at the four corners |
+| PDBUF gate bias rule (review P1) | W at 0.43 to 0.68 of the natural overdrive over the corners |
+| Static choice against PRBS7 at ss_cold (review R3) | 0.942 against the 0.95 design target |
+| ss at 1.08 V and -10 C, a crossing of the ranges (review P3) | RLM 0.874, bandwidth 1.36 GHz, bias change 13.6 mV |
