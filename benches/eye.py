@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawlm import eye, trim  # noqa: E402
-from sawlm.bench import MID, Bench, BenchError  # noqa: E402
+from sawlm.bench import MID, Bench, BenchError, print_figures  # noqa: E402
 
 # By default a quadratic fit of the inner levels over a 3 x 3 grid, then the best predicted pairs,
 # 9 to 21 pairs; "grid" is a coarse grid with two hill climbs (about 26 pairs), "full" runs all 64.
@@ -84,8 +84,7 @@ def main():
         "delay_ps": optical.delay * 1e12,
         "ngspice_runs": bench.runs,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawlm import eye, trim  # noqa: E402
-from sawlm.bench import MID, Bench  # noqa: E402
+from sawlm.bench import MID, Bench, print_figures  # noqa: E402
 
 # alpha swept at mid beta, then beta at mid alpha; the mid pair is in both
 PAIRS = [(alpha, MID) for alpha in trim.CODES] + [(MID, beta) for beta in trim.CODES if beta != MID]
@@ -50,8 +50,7 @@ def main():
         "pairs_simulated": len(levels),
         "ngspice_runs": bench.runs,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -8,9 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sawlm import eye, trim  # noqa: E402
 from sawlm import model as fit  # noqa: E402
-from sawlm.bench import Bench, BenchError  # noqa: E402
+from sawlm.bench import Bench, print_figures, run_command  # noqa: E402
 from sawlm.blocks import Fitter, model_dut, trim_model  # noqa: E402
 
 FAST_SYMBOL_TIME = 1 / 6e9
@@ -57,14 +56,9 @@ def main():
     for block, current in fitter.supply(model.term, alpha, beta, pga).items():
         figures[f"{block}_supply_ma"] = current * 1e3
     figures["ngspice_runs"] = fitter.runs + model.runs + transistors.runs
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, fit.FitError, eye.EyeError, trim.TrimError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command(main, "model bench"))

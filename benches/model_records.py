@@ -9,9 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sawlm import eye, trim  # noqa: E402
 from sawlm import model as fit  # noqa: E402
-from sawlm.bench import Bench, BenchError  # noqa: E402
+from sawlm.bench import Bench, run_command  # noqa: E402
 from sawlm.blocks import Fitter, model_dut, trim_model  # noqa: E402
 
 RATES = (4e9, 6e9, 8e9)
@@ -59,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, fit.FitError, eye.EyeError, trim.TrimError) as error:
-        print(f"model records failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command(main, "model records"))

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from . import eye, stimulus, trim
@@ -42,6 +43,24 @@ def top_level():
     # The cells come from the netlist that signoff hands over, so the top level's own includes are dropped.
     text = (ROOT / "spice" / "sawlm.spice").read_text()
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def print_figures(figures):
+    """Print each figure as "name = number" for signoff."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run_command(main, what):
+    """Run a command bench's main; a failed simulation, fit or read ends it with status 1 and its reason."""
+    from .eye import EyeError
+    from .model import FitError
+    from .trim import TrimError
+    try:
+        return main()
+    except (BenchError, FitError, EyeError, TrimError) as error:
+        print(f"{what} failed: {error}", file=sys.stderr)
+        return 1
 
 
 def transistor_dut():

@@ -153,3 +153,26 @@ def test_model_card_lines():
     lines = card.splitlines()
     assert lines[0] == ".model sawlm_fitted sawlm_model"
     assert lines[1] == "+ a_param=-1e-12 b_param=2.5"
+
+
+def test_run_command_turns_fit_errors_into_status_one(capsys):
+    from sawlm.bench import run_command
+
+    def failing():
+        raise FitError("PGA bit 3 turns on 0 units")
+
+    assert run_command(failing, "model bench") == 1
+    assert "model bench failed: PGA bit 3 turns on 0 units" in capsys.readouterr().err
+    assert run_command(lambda: 0, "model bench") == 0
+    with pytest.raises(ZeroDivisionError):
+        run_command(lambda: 1 / 0, "model bench")
+
+
+@pytest.mark.parametrize("code", range(8))
+def test_grid_weights_interpolate_the_codes(code):
+    from sawlm.blocks import grid_weights
+    weights = grid_weights(code)
+    assert sum(weights) == pytest.approx(1)
+    assert sum(weight * node for weight, node in zip(weights, (0, 4, 7))) == pytest.approx(code)
+    if code in (0, 4, 7):
+        assert weights[(0, 4, 7).index(code)] == pytest.approx(1)
