@@ -35,12 +35,7 @@ def main():
 
     rlms = {pair: eye.rlm(values) for pair, values in levels.items()}
     figures = {
-        "term_code": bench.term,
-        "term_rin_ohm": float(bias["term_rin_ohm"]),
-        "cathode_v": bench.cathode,
-        "pga_code": pga,
-        "pga_imod_ma": imod,
-        "pga_reached": int(reached),
+        **bench.trim_figures(bias, pga, imod, reached),
         "level0_min_mw": min(values[0] for values in levels.values()),
         "level0_max_mw": max(values[0] for values in levels.values()),
         "level3_min_mw": min(values[3] for values in levels.values()),

@@ -43,12 +43,7 @@ def main():
         "inner_eye_6gbd_pct": fast.inner_eye_pct,
         "symbol_errors_6gbd": fast.symbol_errors,
         "model_static_rlm": static[alpha, beta],
-        "term_code": model.term,
-        "term_rin_ohm": float(bias["term_rin_ohm"]),
-        "cathode_v": model.cathode,
-        "pga_code": pga,
-        "pga_imod_ma": imod,
-        "pga_reached": int(reached),
+        **model.trim_figures(bias, pga, imod, reached),
         "alpha_code": alpha,
         "beta_code": beta,
     }

@@ -124,6 +124,11 @@ class Bench:
         self.cathode = float(values["cathode_v"])
         return values
 
+    def trim_figures(self, bias, pga, imod, reached):
+        """Figures of the termination, cathode and pga trim."""
+        return {"term_code": self.term, "term_rin_ohm": float(bias["term_rin_ohm"]), "cathode_v": self.cathode,
+                "pga_code": pga, "pga_imod_ma": imod, "pga_reached": int(reached)}
+
     def static_levels(self, name, pairs, pga, probe):
         """Quasi-static levels for each (alpha, beta) pair, one transient each, in one ngspice run."""
         order = trim.PALINDROME
