@@ -266,8 +266,10 @@ project's netlist.
      - partly fixed, listed: beta code 0 carries 39% of code 4 and a step adds 15%; the best beta
        is 3, 1, 1 and 2 at tt, ss_cold, ss_hot and ff_cold and 3 or 4 over the 8 tt samples
        (drawn core); code 4 keeps the current that the modulation row needs at ss_hot (4.59 mA
-       with code 4 at 0.77 of it), so it is optimal at no corner; the 8 ss_hot samples were not
-       run
+       with code 4 at 0.77 of it), so it is optimal at no corner; over 8 ss_hot samples the eye
+       chose beta 1 (six samples) or 2 (two), alpha 2 or 3, with PRBS7 RLM 0.966 to 0.990
+       (`signoff sim signoff/sawlm.toml eye --corner ss_hot --samples 8` on the tree of commit
+       5c520bc)
    * - P3
      - At ss, 1.08 V, -10 C the trip share collapses (6 uA against 53 uA at tt) and PDBUF
        compresses at every beta code (sum 2.10 to 2.41 against 1.74 to 1.98 at ss_cold), which

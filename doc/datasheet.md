@@ -191,8 +191,11 @@ development is in the design failure notes.
 ## Long records on the model
 
 `make model-records` fits the model at tt and runs the PRBS7 pattern at 4, 6 and 8 GBd at every
-alpha and beta pair. Its results are in Model records (doc/model_records.md and the CSV beside it,
-with the run that made them).
+alpha and beta pair (Model records, run on commit d498eb3, with every pair in the CSV beside it).
+At the pair that the static trim picks (alpha 4, beta 3) the model reads RLM 0.982, 0.959 and
+0.966 at 4, 6 and 8 GBd with no symbol error, and its best pair at every rate is alpha 3, beta 3
+(0.991, 0.985 and 0.983). No pair gives a symbol error at any of the three rates. The gap between
+the static choice and the best PRBS7 pair is the one the design review lists as R3.
 
 ## Not yet met
 

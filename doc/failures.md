@@ -677,6 +677,12 @@ record at 3 ps (`signoff sim signoff/sawlm.toml eye --corner C --samples 0`, on 
 work into the tree of commit 188d798) chose the same pairs and read 0.979 at tt, 0.942 at
 ss_cold, 0.971 at ss_hot and 0.968 at ff_cold, all with zero symbol errors.
 
+The 8 mismatch samples at ss_hot that P2's test names were run later (`signoff sim
+signoff/sawlm.toml eye --corner ss_hot --samples 8` on the tree of commit 5c520bc). The eye chose
+beta 1 in six samples and beta 2 in two, alpha 2 or 3 and pga 14 or 15, with static RLM 0.970 to
+0.983, PRBS7 RLM 0.966 to 0.990 and no symbol error, so mismatch does not push ss_hot to the end
+of the beta range.
+
 ## Behavioural model against the transistors
 
 The model testbench fits the model at tt from block runs, trims the model on its own static
