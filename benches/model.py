@@ -13,6 +13,9 @@ from sawlm.bench import Bench, print_figures, run_command  # noqa: E402
 from sawlm.blocks import Fitter, model_dut, trim_model  # noqa: E402
 
 FAST_SYMBOL_TIME = 1 / 6e9
+# Both 4 GBd records at 5 ps: at tt the transistors read RLM 0.97835 against 0.97852 at the eye
+# testbench's 3 ps, in two thirds of the time, and this testbench runs last in CI.
+RECORD_STEP = "5p"
 
 
 def main():
@@ -24,12 +27,12 @@ def main():
 
     model = Bench(dut=model_dut(card), prefix="model_")
     bias, pga, imod, reached, (alpha, beta), static = trim_model(model)
-    model_eye = model.prbs(alpha, beta, pga)
+    model_eye = model.prbs(alpha, beta, pga, step=RECORD_STEP)
     fast = model.prbs(alpha, beta, pga, symbol_time=FAST_SYMBOL_TIME, name="prbs_6gbd", step="2p")
 
     transistors = Bench(prefix="transistor_")
     transistors.term, transistors.cathode = model.term, model.cathode
-    transistor_eye = transistors.prbs(alpha, beta, pga)
+    transistor_eye = transistors.prbs(alpha, beta, pga, step=RECORD_STEP)
 
     figures = {
         "rlm_error": abs(model_eye.rlm - transistor_eye.rlm),

@@ -16,7 +16,7 @@ GRID = (0, 4, 7)
 MID = 4
 # input sweep about the termination's own bias, 1.3 times the outer levels at in
 IN_RANGE = 0.2
-IN_STEP = 0.005
+IN_STEP = 0.01
 HOLD = 0.5e-9
 HOLD_STEP = "50p"
 LEVELS = 9

@@ -279,6 +279,19 @@ machine, about 134 and 38 core-minutes in all; the planted CMFB fault added 188 
 blocks' configuration under 2 minutes. The CI run of commit 95d44cf (a clean clone in a folder
 made by mktemp -d) gave the same figures in 1747 s.
 
+With the model testbench added, the CI run of commit 0fea453 took 1850 s (30.8 minutes, 184 CPU
+minutes). signoff starts the runs in the order of the specification's rows, and the model row is
+near the end, so the model testbench started at 1274 s, when the last eye runs were ending, and
+was the last run to end (1700 s), alone on the machine for its last five minutes. Of its 426 s,
+337 s went into the transistors' PRBS7 record at 3 ps. The planted faults then took 182 s. Both
+of its 4 GBd records now run at 5 ps. At tt the transistors read RLM 0.97835 against 0.97852 at
+3 ps in 241 s against 337 s, and the model 0.9840 against 0.9805 (one-off records on the model
+card of that CI run). The model's figure moves by up to 0.004 from one step to the next (0.9822
+at 2 ps and 4 ps), because the extractor's sampling instant moves on its flat-topped eye. The
+termination sweeps of the fits take 10 mV steps. The whole testbench then took 5.6 CPU minutes
+on one core and read 0.9845 against 0.97835, an error of 0.0062, and 0.960 at 6 GBd (run model4,
+the tree of the commit that made this change).
+
 ## CMFB start-up at ff, 1.32 V, -10 C with wcs passives
 
 ### The failure
