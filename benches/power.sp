@@ -11,6 +11,7 @@ vdd vdd 0 dc {vdd}
 alter vbeta1 dc = $&vsupply
 alter vbeta0 dc = $&vsupply
 * 10 ps steps: the mean supply power needs no edge detail
+save v(vdd) i(vdd)
 tran 10p 39.75n
 * the 127 measured symbols start after 24 lead-in symbols at 2 ns
 let supply_power = -v(vdd) * i(vdd)

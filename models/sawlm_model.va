@@ -229,7 +229,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
                        0.0, 0.0);
         I(in, vss) <+ i_term + in_c_f * ddt(V(in, vss));
 
-        // SIGBUF, its static transfer and pole
+        // SIGBUF, its static transfer and response
         v_sig = poly5(xin, sigbuf_c0_v, sigbuf_c1_v_v, sigbuf_c2_1_v, sigbuf_c3_1_v2, sigbuf_c4_1_v3, sigbuf_c5_1_v4);
         // the states are held in volts: V(sig_rate) is pole_sum times the state's slope
         I(sig_state, vss) <+ sigbuf_pole_sum_s * ddt(V(sig_state, vss)) - V(sig_rate, vss);
@@ -242,7 +242,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
         I(coupled, vss) <+ coupling_tau_s * ddt(V(coupled, vss));
         xpd = held(V(sig, coupled), coupled_range_v);
 
-        // PDBUF, its static transfer at the codes and pole
+        // PDBUF, its static transfer at the codes and response
         wa0 = weight(alpha, 0);
         wa4 = weight(alpha, 4);
         wa7 = weight(alpha, 7);

@@ -134,7 +134,8 @@ class Bench:
         order = trim.PALINDROME
         points = stimulus.pwl(order, HOLD_START, symbol_time=HOLD)
         stop = HOLD_START + len(order) * HOLD
-        control = []
+        # only the probe is kept, which saves about 5% of the run
+        control = [f"save {probe}"]
         for alpha, beta in pairs:
             control += code_lines(self.term, alpha, beta, pga)
             control += [f"tran {STATIC_STEP} {stop:g}", f"wrdata {self.prefix}{name}_{alpha}{beta}.dat {probe}"]
@@ -153,7 +154,7 @@ class Bench:
         symbols = stimulus.pattern()
         # two symbols past the last one, for the extractor's delay search
         stop = PRBS_START + (len(symbols) + 2.5) * symbol_time
-        control = code_lines(self.term, alpha, beta, pga) + [f"tran {step} {stop:g}",
+        control = code_lines(self.term, alpha, beta, pga) + ["save v(popt)", f"tran {step} {stop:g}",
                                                              f"wrdata {self.prefix}{name}.dat v(popt)"]
         self.simulate(name, stimulus.source_line(stimulus.pwl(symbols, PRBS_START, symbol_time=symbol_time)), control)
         time, values = eye.read_wrdata(self.folder / f"{self.prefix}{name}.dat")

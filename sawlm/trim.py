@@ -86,10 +86,10 @@ def choose_pga(measure, target=5.0, codes=range(16)):
     """Return (code, modulation, reached) for the smallest code whose modulation reaches `target`.
 
     Modulation must rise with the code. After the top code, the first probe is
-    the code that a modulation proportional to the code would give, then up to
-    three of its neighbours, then a bisection of what is left; the junction
-    compresses, so the guess is usually right or one code high. When the top
-    code falls short it is returned with reached False.
+    the code nearest to the one that a modulation proportional to the code would
+    need, then up to three of its neighbours, then a bisection of what is left;
+    the junction compresses, so the guess is usually right or one code off. When
+    the top code falls short it is returned with reached False.
     """
     codes = sorted(codes)
     if not codes:
@@ -106,7 +106,7 @@ def choose_pga(measure, target=5.0, codes=range(16)):
     low, high = 0, len(codes) - 1
     if modulation(top) > 0 and top > 0:
         wanted = top * target / modulation(top)
-        guess = next(index for index, code in enumerate(codes) if code >= wanted - 1e-9)
+        guess = next(index for index, code in enumerate(codes) if code >= wanted - 0.5)
         # walk up to three codes from the guess, then bisect what is left
         if reaches(guess):
             high = guess

@@ -746,6 +746,13 @@ transistors' PRBS7 record.
 ### Still open
 
 The second-order fits leave 10% (SIGBUF) and 17% (PDBUF) of the peak response at their worst
-frequency, because the gain rises slowly from 100 MHz to 1 GHz, which no single zero follows. The
+frequency, because the gain rises slowly from 100 MHz to 1 GHz, which no single zero follows.
+The model's eye has a flat top, so its figures move with small changes of the fit. With PDBUF
+held 0.4 ns instead of 0.5 ns and the AC run at 20 points a decade instead of 40 (a trial to save
+CI time, run pre-ci3 on the tree after commit 27d530d), the fitted responses moved by 3 to 5% and
+the static RLM by 0.002, but the 4 GBd error went from 0.0062 to 0.0103 and the 6 GBd RLM from
+0.960 to 0.991. At 6 GBd the inner eye has two maxima of 93.9% about 35 ps apart, where the RLM
+reads 0.966 and 0.990, and the extractor takes whichever is higher by a hair. The trial was not
+kept. rlm_6gbd is therefore good to about 0.03, and model_rlm to about 0.005. The
 PGA surface is fitted within 66 uA over its whole input and output range. The model is fitted at
 one corner only, as the specification asks.
