@@ -30,11 +30,14 @@ pytest: setup osdi
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, so that the drawn blocks' checks take the cores that the
-# long eye runs leave idle; each one's output is printed when it ends.
+# long eye runs leave idle; each one's output is printed when it ends. signoff starts the runs in
+# the order of the rows, which puts the model testbench last, so each configuration may start
+# 10 runs on the 8 cores: the model then overlaps the last eye runs instead of running alone.
+SIGNOFF_JOBS ?= 10
 signoff: osdi layout
 	mkdir -p build; status=0; runs=""; \
 	for config in $(CONFIGS); do log=build/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
+		signoff run $$config -j $(SIGNOFF_JOBS) > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
 	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
