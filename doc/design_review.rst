@@ -199,8 +199,7 @@ model's PDBUF fit, and the two cases C1 and C2 from a second reading of the plan
      - model testbench at tt: fitted PDBUF gain at alpha 4 and beta 4 against the transistors'
        holds and AC gain; model_rlm.
      - met: slope at the idle point -0.703 against -0.701 from the AC run, secant over the outer
-       holds -0.7385 fitted and read; model_rlm 0.0019 (model testbench run on the tree of commit
-       5c520bc)
+       holds -0.7384 fitted and read; model_rlm 0.0062 (CI run of commit 2246f22)
    * - C1
      - The startup bench named no codes. At pga 15 the board tail reaches `out` with a gain of
        about 3, and a 1 MHz loop leaves 25 to 37 mV at 1 us, so a bench at the eye code passes

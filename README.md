@@ -8,7 +8,8 @@ bends the electrical levels so that the four optical levels come out evenly spac
 are trimmed at each corner. The buffer's driver gates are coupled through MIM capacitors and biased
 from replica legs that the codes switch: alpha moves the transition point and beta sets the
 large-signal gain. Every block is a hand-written ngspice subcircuit, simulated with a Verilog-A VCSEL
-model compiled by OpenVAF, and the buffer and the output PGA are drawn in KLayout.
+model compiled by OpenVAF, and the buffer and the output PGA are drawn in KLayout. The datasheet
+is doc/datasheet.md.
 
 ## Block diagram
 
@@ -30,15 +31,15 @@ VCSEL's mean current, so the PGA carries only the modulation.
 
 ## Results
 
-Every figure below is from the CI run of commit afa3975 (`.ci/run` in a clean clone on
-2026-12-21, 8 cores, 29 minutes), copied from its `spec/table.md` of `signoff run
-signoff/sawlm.toml`. PDBUF and the PGA were simulated from their extracted layouts (capacitance
-only), and the termination, SIGBUF and CMFB from their schematics with junction areas and
-estimated wire loads; signoff's status words ("on the schematic") refer to the configuration's
-kind. The corners are tt (1.20 V, 27 C), ss_cold (1.20 V, -10 C), ss_hot (1.08 V, 85 C) and
-ff_cold (1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt. The CI run
-of commit 95d44cf, which moved the ES1, ES2 and RLM code into one place, gave the same two tables
-in 1747 s.
+Every figure below is from the CI run of commit 2246f22 (`.ci/run` in a clean clone with an empty
+HOME on 2026-12-21, 8 cores, 29 minutes), copied from the `spec/table.md` of its `signoff run
+signoff/sawlm.toml`, which ends in SIGNOFF PASS. PDBUF and the PGA were simulated from their
+extracted layouts (capacitance only), and the termination, SIGBUF and CMFB from their schematics
+with junction areas and estimated wire loads; signoff's status words ("on the schematic") refer to
+the configuration's kind. The model rows compare the behavioural model with the transistors. The
+corners are tt (1.20 V, 27 C), ss_cold (1.20 V, -10 C), ss_hot (1.08 V, 85 C) and ff_cold
+(1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt. The transistor rows
+read the same as in the CI runs of commits afa3975 and 95d44cf.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,8 +56,8 @@ in 1747 s.
 | Output distance from VDD/2, from 1 us after power-up, mismatch | at most 30 | 8.3361 | mV | tt sample 8 | 5.566 | 8.3361 | met |
 | Self-biased nodes (input termination, gm/gm stage outputs), change after 1 us | at most 10 | 5.2853 | mV | ff_cold | 4.9194 | 5.2853 | met |
 | Supply power, cathode supply excluded | at most 45 | 24.32 | mW | tt | 24.32 | 24.32 | met |
-| Model RLM minus transistor RLM (magnitude), 4 GBd PRBS7 | at most 0.02 |  |  |  |  |  | not measured |
-| Optical RLM at 6 GBd PRBS7 (model) | at least 0.95 |  |  |  |  |  | not measured (stretch) |
+| Model RLM minus transistor RLM (magnitude), 4 GBd PRBS7 | at most 0.02 | 0.0061908 |  | tt | 0.0061908 | 0.0061908 | met |
+| Optical RLM at 6 GBd PRBS7 (model) | at least 0.95 | 0.95996 |  | tt | 0.95996 | 0.95996 | met (stretch) |
 | Input S11 up to 4 GHz | at most -10 | -10.999 | dB | tt | -10.999 | -10.999 | met (stretch) |
 
 Chosen codes and eye figures of the same run:
@@ -73,13 +74,23 @@ the PRBS7 RLM is 0.04 below the static one, because the PRBS7 record carries mor
 the static holds there; the pair is chosen from the static map, as the specification prescribes,
 and the gap is listed.
 
+The model testbench fits the behavioural model (`models/sawlm_model.va`) from block runs at tt,
+trims the model on its own static levels, which gave the eye testbench's codes (term 2, pga 10,
+alpha 4, beta 3), and runs the PRBS7 pattern on the model and on the transistors at those codes:
+RLM 0.9845 against 0.9784, inner eye 93.3% against 92.6%, no symbol error on either, and 0.960 on
+the model at 6 GBd. The second planted circuit fault, the SIGBUF load NMOS drawn at the load
+PMOS's width, is caught by the modulation row. The datasheet (doc/datasheet.md) gives the trim at
+every corner, the power of each block, the curves and how to use the model, and
+doc/model_records.md the model's PRBS7 records at 4, 6 and 8 GBd over every code pair.
+
 The drawn blocks alone (`signoff run signoff/sawlm_layout.toml`, same CI run) pass DRC with no
 violation and match LVS. The PGA alone gives 5.48 mApp at ss_hot (at least 5), and the planted
 layout fault is caught by LVS. PDBUF alone reaches 4.90 GHz at ss_cold against the 5.6 GHz stage
 pole that the plan budgets, which is listed as open; the whole path meets its row at 3.01 GHz.
-The planted CMFB fault reads 445 to 800 mV in the startup testbench at the four corners. An eye
-run took 10 to 14 minutes and a startup run 1.3 to 3.8 minutes of one core each, with eight runs
-sharing the machine.
+The planted CMFB fault reads 445 to 800 mV in the startup testbench at the four corners, and the
+planted SIGBUF fault 3.77 mApp in the modulation row at ss_hot. An eye run took 11 to 17 minutes,
+a startup run 2.1 to 5.1 minutes and the model testbench 5.8 minutes, with each configuration
+running ten at a time on the eight cores (CI used 184 CPU minutes in 1759 s).
 
 The PRBS7 eye at tt of the same run, drawn from its record by `python3 -m sawlm.plot` (`make eye`
 runs the testbench and draws it again):
@@ -145,8 +156,8 @@ Every testbench first picks the termination code whose input resistance at 100 M
 VDD/2 through its bond wire (`benches/trim.inc`). That voltage is the corner's setting, the same for
 every mismatch sample, so the CMFB offset, which has no trim, reaches the levels. The eye testbench
 then takes the smallest pga code whose static modulation reaches 5.0 mApp at alpha 4 and beta 4 (or
-code 15, with its modulation printed, when none does), starting from the code that a modulation
-proportional to the code would need. It then picks the alpha and beta pair with the best RLM of
+code 15, with its modulation printed, when none does), starting from the code nearest to the one
+that a modulation proportional to the code would need. It then picks the alpha and beta pair with the best RLM of
 the four static optical levels. The inner levels' shares ES1 and ES2 follow a quadratic in the two
 codes closely, so the search runs a 3 x 3 grid at codes 0, 4 and 7, fits the quadratic, runs the
 four pairs with the best predicted RLM, and refits until the best predicted pair has been run,

@@ -65,12 +65,11 @@ after 450 ns (design failure notes, D3).
 
 ## Results
 
-The table gives every row of the specification. Transistor figures come from the CI run of
-commit 95d44cf (`.ci/run` on a clean clone, `signoff run signoff/sawlm.toml`), with PDBUF and the
-PGA simulated from their extracted layouts (capacitance only) and the termination, SIGBUF and
-CMFB from their schematics with junction areas and estimated wire loads. The model rows come
-from the model testbench run of the tree of commit 5c520bc (`signoff sim signoff/sawlm.toml model
---corner tt --samples 0`). Mismatch rows run 8 or 16 fixed-seed samples at tt.
+The table gives every row of the specification, from the CI run of commit 2246f22 (`.ci/run` on
+a clean clone, `signoff run signoff/sawlm.toml`, which ends in SIGNOFF PASS). PDBUF and the PGA are
+simulated from their extracted layouts (capacitance only), and the termination, SIGBUF and CMFB
+from their schematics with junction areas and estimated wire loads. The model rows come from the
+model testbench of the same run. Mismatch rows run 8 or 16 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -86,8 +85,8 @@ from the model testbench run of the tree of commit 5c520bc (`signoff sim signoff
 | Same, mismatch | at most 30 mV | 8.3 mV | tt, sample 8 | extracted core |
 | Self-biased nodes, change after 1 us | at most 10 mV | 5.3 mV | ff_cold | extracted core |
 | Supply power, cathode supply excluded | at most 45 mW | 24.3 mW | tt | extracted core |
-| Model RLM minus transistor RLM | at most 0.02 | 0.0019 | tt | model and extracted core |
-| RLM at 6 GBd (stretch) | at least 0.95 | 0.959 | tt | model |
+| Model RLM minus transistor RLM | at most 0.02 | 0.0062 | tt | model and extracted core |
+| RLM at 6 GBd (stretch) | at least 0.95 | 0.960 | tt | model |
 | Input S11 up to 4 GHz (stretch) | at most -10 dB | -11.0 dB | tt | extracted core |
 
 The bandwidth row is set at slow process and -10 C. At ss_hot (1.08 V, 85 C), the modulation
@@ -98,9 +97,8 @@ condition, the bandwidth is 2.30 GHz, which the row does not judge (Datasheet cu
 Every testbench first picks the termination code nearest 50 ohm at 100 MHz and sets the cathode
 voltage for 6.0 mA on a VCSEL of its own with its anode held at VDD/2. The eye testbench then
 takes the smallest pga code whose static modulation reaches 5.0 mApp at alpha 4 and beta 4, and
-the alpha and beta pair with the best RLM of the four static optical levels. The termination and
-cathode figures below are from the ac runs of the Datasheet curves (commit d965f20, the same trim
-as the eye testbench), the rest from the eye testbench of the CI run of commit 95d44cf.
+the alpha and beta pair with the best RLM of the four static optical levels. The figures below
+are from the eye testbench of the CI run of commit 2246f22.
 
 | Corner | term | Input resistance | Cathode | pga | alpha, beta | Static RLM | PRBS7 RLM | Inner eye |
 |---|---|---|---|---|---|---|---|---|
@@ -124,8 +122,8 @@ which moves the transition point, and beta opens the outer spacing from 1.84 mW 
 
 ![Optical eye at tt](eye_tt.png)
 
-The PRBS7 eye at tt on the extracted core (CI run of commit afa3975, the same figures as 95d44cf),
-drawn from its optical record by `python3 -m sawlm.plot`.
+The PRBS7 eye at tt on the extracted core (CI run of commit afa3975, whose tt figures are the
+same as those of the run above), drawn from its optical record by `python3 -m sawlm.plot`.
 
 ![Small-signal response at the corners](ac_corners.png)
 
@@ -136,7 +134,7 @@ The response from the 50 ohm source to the VCSEL junction current at pga 15, rel
 ## Power
 
 Supply current of each block at tt at its idle point, each block on a supply of its own (model
-testbench run of the tree of commit 5c520bc, term 2, alpha 4, beta 3, pga 10):
+testbench of the CI run of commit 2246f22, term 2, alpha 4, beta 3, pga 10):
 
 | Block | Current |
 |---|---|
@@ -148,7 +146,7 @@ testbench run of the tree of commit 5c520bc, term 2, alpha 4, beta 3, pga 10):
 | VCSEL mean current, through CMFB and the PGA | 6.0 mA |
 
 The power testbench reads 24.3 mW from vdd at tt over 127 PRBS7 symbols at pga 15 and beta 7
-(CI run of commit 95d44cf), against 45 mW.
+(same CI run), against 45 mW.
 
 ## Behavioural model
 
@@ -182,11 +180,14 @@ ndrv in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 p
 ```
 
 The model testbench trims the model on its own static levels, then runs the same PRBS7 pattern,
-board and VCSEL on the model and on the transistors at those codes. At tt it chose term 2, pga 10,
-alpha 4 and beta 3, the same codes as the eye testbench, and read RLM 0.9805 on the model against
-0.9785 on the transistors, inner eyes of 93.4% and 92.6%, and zero symbol errors on both. The
-whole testbench takes about 8 CPU minutes, 6 of them in the transistors' record. The model's
-development is in the design failure notes.
+board and VCSEL on the model and on the transistors at those codes, both records at 5 ps. At tt it
+chose term 2, pga 10, alpha 4 and beta 3, the same codes as the eye testbench, and read RLM 0.9845
+on the model against 0.9784 on the transistors, inner eyes of 93.3% and 92.6%, and zero symbol
+errors on both (CI run of commit 2246f22). The fitted PDBUF slope at alpha 4 and beta 4 is -0.703
+against -0.701 from the AC run, and its secant over the outer holds -0.7384, fitted and read. The
+whole testbench takes about 6 CPU minutes, most of them in the transistors' record. The model's eye
+has a flat top, so the extractor's sampling instant can move with small changes of the fit: its
+RLM is good to about 0.005 at 4 GBd and about 0.03 at 6 GBd (design failure notes).
 
 ## Long records on the model
 

@@ -292,6 +292,15 @@ termination sweeps of the fits take 10 mV steps. The whole testbench then took 5
 on one core and read 0.9845 against 0.97835, an error of 0.0062, and 0.960 at 6 GBd (run model4,
 the tree of the commit that made this change).
 
+That CI run (commit 27d530d) still took 1839 s. The model testbench started at 1269 s and ran 347 s,
+alone for its last 200 s, and the faults took 186 s after it. Keeping only the vectors each record
+reads (5.5% faster on the transistors' record at tt, 241.5 s against 255.5 s, the same RLM to six
+places) and starting the PGA search at the nearest code (one probe fewer at tt, the same choice)
+left the next run (081d9bd) at 1833 s, so the tail was the cost. With each configuration allowed
+ten runs at a time on the eight cores, the model testbench overlaps the last eye runs, and the
+CI run of commit 2246f22 took 1759 s (29.3 minutes, 184 CPU minutes; eye runs 11 to 17 minutes,
+the model testbench 5.8 minutes, the faults 176 s), with the same tables.
+
 ## CMFB start-up at ff, 1.32 V, -10 C with wcs passives
 
 ### The failure
