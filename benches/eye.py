@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """sawlm eye testbench: code trim, then one PRBS7 PAM-4 transient read by the eye extractor."""
 
-import csv
 import os
 import sys
 from pathlib import Path
@@ -10,22 +9,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawlm import eye, trim  # noqa: E402
-from sawlm.bench import MID, Bench, BenchError, print_figures  # noqa: E402
+from sawlm.bench import MID, Bench, BenchError, print_figures, write_level_map  # noqa: E402
 
 # By default a quadratic fit of the inner levels over a 3 x 3 grid, then the best predicted pairs,
 # 9 to 21 pairs; "grid" is a coarse grid with two hill climbs (about 26 pairs), "full" runs all 64.
 # The RLM surface has a diagonal ridge on which the coordinate search can stall.
 SEARCH = os.environ.get("SAWLM_SEARCH", "fit")
-
-
-def write_map(path, levels):
-    """Static optical levels of every simulated pair, with the level separations and RLM."""
-    with open(path, "w", newline="") as file:
-        writer = csv.writer(file)
-        writer.writerow(["alpha", "beta", "level0", "level1", "level2", "level3", "es1", "es2", "static_rlm"])
-        for (alpha, beta), (v0, v1, v2, v3) in sorted(levels.items()):
-            es1, es2 = eye.inner_shares((v0, v1, v2, v3))
-            writer.writerow([alpha, beta] + [f"{value:.6g}" for value in (v0, v1, v2, v3, es1, es2, eye.rlm_of_shares(es1, es2))])
 
 
 def main():
@@ -62,7 +51,7 @@ def main():
                                                             prefetch=simulate_line)
     else:
         raise BenchError(f"SAWLM_SEARCH must be fit, grid, full or coordinate, not {SEARCH!r}")
-    write_map(bench.folder / "static_map.csv", optical_levels)
+    write_level_map(bench.folder / "static_map.csv", optical_levels)
     optical = bench.prbs(alpha, beta, pga)
 
     figures = {

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """sawlm static optical levels against alpha and against beta, at the eye bench's trim, for the datasheet."""
 
-import csv
 import sys
 from pathlib import Path
 
@@ -9,19 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawlm import eye, trim  # noqa: E402
-from sawlm.bench import MID, Bench, print_figures  # noqa: E402
+from sawlm.bench import MID, Bench, print_figures, write_level_map  # noqa: E402
 
 # alpha swept at mid beta, then beta at mid alpha; the mid pair is in both
 PAIRS = [(alpha, MID) for alpha in trim.CODES] + [(MID, beta) for beta in trim.CODES if beta != MID]
-
-
-def write_levels(path, levels):
-    with open(path, "w", newline="") as file:
-        writer = csv.writer(file)
-        writer.writerow(["alpha", "beta", "level0", "level1", "level2", "level3", "es1", "es2", "static_rlm"])
-        for (alpha, beta), values in sorted(levels.items()):
-            es1, es2 = eye.inner_shares(values)
-            writer.writerow([alpha, beta] + [f"{value:.6g}" for value in (*values, es1, es2, eye.rlm_of_shares(es1, es2))])
 
 
 def main():
@@ -31,7 +21,7 @@ def main():
 
     # all 15 pairs in one ngspice run
     levels = bench.static_levels("sweep", PAIRS, pga, "v(popt)")
-    write_levels(bench.folder / "levels.csv", levels)
+    write_level_map(bench.folder / "levels.csv", levels)
 
     rlms = {pair: eye.rlm(values) for pair, values in levels.items()}
     figures = {

@@ -1,5 +1,6 @@
 """Deck runner shared by the command benches: the whole driver on the bench board."""
 
+import csv
 import os
 import re
 import subprocess
@@ -7,6 +8,9 @@ import sys
 from pathlib import Path
 
 from . import eye, stimulus, trim
+from .eye import EyeError
+from .model import FitError
+from .trim import TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 HOLD = 1e-9
@@ -30,13 +34,16 @@ def bits(code, count):
     return [(code >> bit) & 1 for bit in reversed(range(count))]
 
 
-def code_lines(term, alpha, beta, pga):
-    """alter lines that set every code pin from the supply."""
-    lines = []
+def code_pins(term, alpha, beta, pga):
+    """(pin, bit) of every code pin, most significant bit first."""
     for name, code, count in (("term", term, 3), ("alpha", alpha, 3), ("beta", beta, 3), ("pga", pga, 4)):
         for index, bit in zip(reversed(range(count)), bits(code, count)):
-            lines.append(f"alter v{name}{index} dc = {'$&vsupply' if bit else '0'}")
-    return lines
+            yield f"{name}{index}", bit
+
+
+def code_lines(term, alpha, beta, pga):
+    """alter lines that set every code pin from the supply."""
+    return [f"alter v{pin} dc = {'$&vsupply' if bit else '0'}" for pin, bit in code_pins(term, alpha, beta, pga)]
 
 
 def top_level():
@@ -53,14 +60,21 @@ def print_figures(figures):
 
 def run_command(main, what):
     """Run a command bench's main; a failed simulation, fit or read ends it with status 1 and its reason."""
-    from .eye import EyeError
-    from .model import FitError
-    from .trim import TrimError
     try:
         return main()
     except (BenchError, FitError, EyeError, TrimError) as error:
         print(f"{what} failed: {error}", file=sys.stderr)
         return 1
+
+
+def write_level_map(path, levels):
+    """CSV of the static optical levels of each (alpha, beta) pair, with ES1, ES2 and RLM."""
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["alpha", "beta", "level0", "level1", "level2", "level3", "es1", "es2", "static_rlm"])
+        for (alpha, beta), values in sorted(levels.items()):
+            es1, es2 = eye.inner_shares(values)
+            writer.writerow([alpha, beta] + [f"{value:.6g}" for value in (*values, es1, es2, eye.rlm_of_shares(es1, es2))])
 
 
 def transistor_dut():

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import eye, trim
 from . import model as fit
-from .bench import bits, run_deck, top_level
+from .bench import bits, code_pins, run_deck, top_level
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = (0, 4, 7)
@@ -52,11 +52,7 @@ class Fitter:
 
     @staticmethod
     def code_sources(term, alpha, beta, pga):
-        lines = []
-        for name, code, count in (("term", term, 3), ("alpha", alpha, 3), ("beta", beta, 3), ("pga", pga, 4)):
-            for index, bit in zip(reversed(range(count)), bits(code, count)):
-                lines.append(f"v{name}{index} {name}{index} 0 dc {'{vdd}' if bit else 0}")
-        return lines
+        return [f"v{pin} {pin} 0 dc {'{vdd}' if bit else 0}" for pin, bit in code_pins(term, alpha, beta, pga)]
 
     @staticmethod
     def code_alters(name, code, count):

@@ -176,3 +176,27 @@ def test_grid_weights_interpolate_the_codes(code):
     assert sum(weight * node for weight, node in zip(weights, (0, 4, 7))) == pytest.approx(code)
     if code in (0, 4, 7):
         assert weights[(0, 4, 7).index(code)] == pytest.approx(1)
+
+
+def test_level_map_round_trip(tmp_path):
+    from sawlm.bench import write_level_map
+    from sawlm.eye import rlm
+    from sawlm.plot import read_levels
+    levels = {(4, 3): (1.5, 2.4, 3.3, 4.2), (0, 7): (1.4, 2.5, 3.2, 4.4)}
+    path = tmp_path / "levels.csv"
+    write_level_map(path, levels)
+    found = read_levels(path)
+    assert found
+    text = path.read_text().splitlines()
+    assert text[0] == "alpha,beta,level0,level1,level2,level3,es1,es2,static_rlm"
+    assert text[1].startswith("0,7,1.4,2.5,3.2,4.4,")
+    assert float(text[2].split(",")[-1]) == pytest.approx(rlm(levels[4, 3]), abs=1e-5)
+
+
+def test_code_pins_most_significant_first():
+    from sawlm.bench import code_lines, code_pins
+    pins = dict(code_pins(5, 2, 7, 9))
+    assert [pins[f"term{index}"] for index in (2, 1, 0)] == [1, 0, 1]
+    assert [pins[f"pga{index}"] for index in (3, 2, 1, 0)] == [1, 0, 0, 1]
+    assert "alter vpga3 dc = $&vsupply" in code_lines(0, 0, 0, 8)
+    assert "alter vpga0 dc = 0" in code_lines(0, 0, 0, 8)
