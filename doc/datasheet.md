@@ -59,7 +59,8 @@ slow loop and sources the VCSEL's mean current, so the PGA carries only the modu
 
 The cathode supply must be on before vdd ramps. The data must be DC-balanced and the source
 must idle at the mean of its four levels before data starts, because the 2.2 nF coupling and the
-CMFB loop (a time constant of about 15 us) hold the mean. A source that idles at level 0 for the
+CMFB loop (a time constant of 15 us, fitted by the model testbench of the CI run of commit
+2246f22) hold the mean. A source that idles at level 0 for the
 whole lead-in shifts the levels: the tt eye then read RLM 0.712 at the start of the data and 0.941
 after 450 ns (design failure notes, D3).
 

@@ -5,8 +5,8 @@ block. Both import `layout/kit.py`, which holds the kit's layer numbers and the 
 they share: rectangles, via arrays and stacks, port labels, the MOS PCells with their check,
 gate bars, stripe straps and tap rails. Placement and routing stay in the block scripts. Each
 script finds the module in its own folder, so `klayout -zz -r layout/sawlm_pga.py` works from
-any working directory. Moving the shared code there left both GDS files unchanged: a KLayout XOR of
-every layer against the build before the move gave no shape, and LVS still matches.
+any working directory. Moving the shared code there (commit 0f9e2e2) left both GDS files unchanged: a one-off KLayout XOR
+of every layer against the build before the move gave no shape, and LVS still matches.
 
 ## PGA
 
