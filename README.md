@@ -39,7 +39,8 @@ with junction areas and estimated wire loads; signoff's status words ("on the sc
 the configuration's kind. The model rows compare the behavioural model with the transistors. The
 corners are tt (1.20 V, 27 C), ss_cold (1.20 V, -10 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt. The transistor rows
-read the same as in the CI runs of commits afa3975 and 95d44cf.
+read the same as in the CI runs of commits afa3975 and 95d44cf, and the CI run of commit 1cefd76,
+which shared the benches' code-pin and level-map writers, gave the same table in 1676 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

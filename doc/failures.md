@@ -300,6 +300,8 @@ left the next run (081d9bd) at 1833 s, so the tail was the cost. With each confi
 ten runs at a time on the eight cores, the model testbench overlaps the last eye runs, and the
 CI run of commit 2246f22 took 1759 s (29.3 minutes, 184 CPU minutes; eye runs 11 to 17 minutes,
 the model testbench 5.8 minutes, the faults 176 s), with the same tables.
+The CI run of commit 1cefd76 gave the same tables in 1676 s (176 CPU minutes), which shows how
+much the time varies from run to run on this machine.
 
 ## CMFB start-up at ff, 1.32 V, -10 C with wcs passives
 
