@@ -44,12 +44,16 @@ signoff: osdi layout
 check: pytest signoff
 
 # the eye at the typical corner, with its plot in doc/
+# signoff prints only when the run ends, so each step's line in the bench's progress log is shown
+# as it is written
+EYE_PROGRESS := build/signoff/sawlm.sim.eye/spec/eye/tt/progress.log
 eye: setup osdi layout
-	signoff sim signoff/sawlm.toml eye --corner tt --samples 0
+	rm -f $(EYE_PROGRESS); signoff sim signoff/sawlm.toml eye --corner tt --samples 0 & run=$$!; \
+	tail --pid=$$run -n +1 -F $(EYE_PROGRESS) 2>/dev/null; wait $$run
 	$(PYTHON) -m sawlm.plot
 
 # the crossings of the ranges, outside CI; every row judged at each crossing
-CROSSINGS := ss_lowv_cold,ff_lowv_hot,ss_bcs_cold,ff_wcs_cold
+CROSSINGS := ss_nomv_cold,ff_lowv_hot,ss_bcs_cold,ff_wcs_cold
 crossings: setup osdi layout
 	mkdir -p build; status=0; commit=$$(git describe --always --dirty); \
 	signoff sim benches/crossings.toml ac imod loop startup eye pdbuf_bias --corner $(CROSSINGS) --samples 0 --schematic \

@@ -9,19 +9,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawlm import eye, trim  # noqa: E402
-from sawlm.bench import MID, Bench, BenchError, print_figures, write_level_map  # noqa: E402
+from sawlm.bench import Bench, BenchError, print_figures, write_level_map  # noqa: E402
 
-# By default a quadratic fit of the inner levels over a 3 x 3 grid, then the best predicted pairs,
-# 9 to 21 pairs; "grid" is a coarse grid with two hill climbs (about 26 pairs), "full" runs all 64.
-# The RLM surface has a diagonal ridge on which the coordinate search can stall.
+# a quadratic fit of the inner levels over a 3 x 3 grid, then the best predicted pairs (9 to 21
+# pairs); SAWLM_SEARCH=full runs all 64 pairs, for one-off maps
 SEARCH = os.environ.get("SAWLM_SEARCH", "fit")
 
 
 def main():
     bench = Bench()
     bias = bench.trim_bias()
+    bench.progress(f"bias: term code {bench.term} ({float(bias['term_rin_ohm']):.1f} ohm), cathode {bench.cathode:.4f} V")
 
     pga, imod, reached = trim.choose_pga(bench.modulation, target=5.0)
+    bench.progress(f"pga: code {pga}, {imod:.2f} mApp at mid codes" + ("" if reached else ", short of 5 mApp"))
 
     static = {}
     optical_levels = {}
@@ -31,6 +32,9 @@ def main():
             found = bench.static_levels(f"pairs{len(static)}", pairs, pga, "v(popt)")
             optical_levels.update(found)
             static.update({pair: eye.rlm(levels) for pair, levels in found.items()})
+            best = max(static, key=static.get)
+            bench.progress(f"pairs: {len(static)} read, best so far alpha {best[0]} beta {best[1]} "
+                           f"at static RLM {static[best]:.4f}")
 
     def rlm_of(alpha, beta):
         if (alpha, beta) not in static:
@@ -44,15 +48,15 @@ def main():
 
     if SEARCH == "fit":
         (alpha, beta), static_rlm, count = trim.choose_pair_fit(levels_of, prefetch=simulate_line)
-    elif SEARCH == "grid":
-        (alpha, beta), static_rlm, count = trim.choose_pair_grid(rlm_of, prefetch=simulate_line)
-    elif SEARCH in ("full", "coordinate"):
-        (alpha, beta), static_rlm, count = trim.choose_pair(rlm_of, full=SEARCH == "full", start=(MID, MID),
-                                                            prefetch=simulate_line)
+    elif SEARCH == "full":
+        (alpha, beta), static_rlm, count = trim.choose_pair_full(rlm_of, prefetch=simulate_line)
     else:
-        raise BenchError(f"SAWLM_SEARCH must be fit, grid, full or coordinate, not {SEARCH!r}")
+        raise BenchError(f"SAWLM_SEARCH must be fit or full, not {SEARCH!r}")
     write_level_map(bench.folder / "static_map.csv", optical_levels)
+    bench.progress(f"pair: alpha {alpha} beta {beta} chosen from {count} pairs; PRBS7 record running")
     optical = bench.prbs(alpha, beta, pga)
+    bench.progress(f"PRBS7: RLM {optical.rlm:.4f}, inner eye {optical.inner_eye_pct:.1f}%, "
+                   f"{optical.symbol_errors} symbol errors")
 
     figures = {
         "rlm": optical.rlm,

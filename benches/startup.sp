@@ -13,6 +13,7 @@ save v(out) v(in) v(xdut.xcore.n1) v(xdut.xcore.n2) v(ij)
 set out_worst = 0
 set bias_worst = 0
 set ivcsel_worst = 0
+set floor_worst = 1
 
 * cases at beta 7: the 100 ns ramp at pga 0 and 15 with alpha 0 and 7, then the 10 us ramp
 * The 10 us case is read over 1 us from 1 us after vdd is up, the others from 1 to 2 us.
@@ -57,20 +58,24 @@ foreach case 1 2 3 4 5
   meas tran n1_pp pp v(xdut.xcore.n1) from=$start to=$stop
   meas tran n2_pp pp v(xdut.xcore.n2) from=$start to=$stop
   meas tran ivcsel_peak max v(ij) from=0 to=$stop
+  meas tran out_min min v(out) from=0 to=$stop
   let out_error = 1e3 * max(abs(out_high - vsupply / 2), abs(out_low - vsupply / 2))
   let bias_error = 1e3 * max(max(in_pp, n1_pp), n2_pp)
-  echo case $case ramp $ramp pga $pga alpha $alpha: out_error_mv $&out_error bias_error_mv $&bias_error ivcsel_peak_ma $&ivcsel_peak out_v $&out_high
+  echo case $case ramp $ramp pga $pga alpha $alpha: out_error_mv $&out_error bias_error_mv $&bias_error ivcsel_peak_ma $&ivcsel_peak out_v $&out_high out_min_v $&out_min
   let worst = max($out_worst, out_error)
   set out_worst = "$&worst"
   let worst = max($bias_worst, bias_error)
   set bias_worst = "$&worst"
   let worst = max($ivcsel_worst, ivcsel_peak)
   set ivcsel_worst = "$&worst"
+  let worst = min($floor_worst, out_min)
+  set floor_worst = "$&worst"
   destroy all
 end
 
 echo out_error_mv = $out_worst
 echo bias_error_mv = $bias_worst
 echo ivcsel_peak_ma = $ivcsel_worst
+echo out_min_v = $floor_worst
 .endc
 .end

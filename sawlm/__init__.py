@@ -2,10 +2,10 @@
 
 from .eye import Eye, EyeError, extract, read_wrdata, rlm
 from .prbs import pam4_symbols, prbs7
-from .trim import PALINDROME, TrimError, choose_pair, choose_pga, read_levels
+from .trim import PALINDROME, TrimError, choose_pair_fit, choose_pair_full, choose_pga, read_levels
 
 __all__ = [
     "Eye", "EyeError", "extract", "read_wrdata", "rlm",
     "pam4_symbols", "prbs7",
-    "PALINDROME", "TrimError", "choose_pair", "choose_pga", "read_levels",
+    "PALINDROME", "TrimError", "choose_pair_fit", "choose_pair_full", "choose_pga", "read_levels",
 ]

@@ -129,6 +129,11 @@ class Bench:
         lines += control + [".endc", ".end"]
         return run_deck(self.folder, name, lines)
 
+    def progress(self, text):
+        """Append one line to progress.log in the run folder, which `make eye` follows."""
+        with open(self.folder / "progress.log", "a") as file:
+            file.write(f"{self.prefix}{text} ({self.runs} ngspice runs)\n")
+
     def trim_bias(self):
         out = self.simulate("bias", "vsource src 0 dc 0 ac 1", [], biased=False)
         values = dict(re.findall(r"(?m)^(term_code|cathode_v|ivcsel_op_ma|term_rin_ohm) = (\S+)", out))

@@ -135,67 +135,20 @@ def choose_pga(measure, target=5.0, codes=range(16)):
     return codes[high], modulation(codes[high]), True
 
 
-def choose_pair(measure, full=False, start=(4, 4), prefetch=None):
-    """Return ((alpha, beta), rlm, simulations) for the pair with the best static RLM.
+def choose_pair_full(measure, prefetch=None):
+    """Return ((alpha, beta), rlm, simulations) for the best static RLM over all 64 pairs.
 
-    The default is a coordinate search from `start`: an alpha sweep at the
-    current beta, then a beta sweep at the new alpha, repeated until the pair
-    stays put, at most three rounds. With full=True all 64 pairs are run.
-    `prefetch`, if given, is told each line of pairs before it is swept, so
-    that a testbench can simulate a whole line in one run.
+    `prefetch`, if given, is told every pair first, so that a testbench can
+    simulate them in one run. A tie goes to the lowest pair.
     """
     rlm = _Cached(measure, "RLM")
     fetch = prefetch or (lambda pairs: None)
-
-    if full:
-        fetch([(alpha, beta) for alpha in CODES for beta in CODES])
-        best = None
-        for alpha in CODES:
-            for beta in CODES:
-                if best is None or rlm(alpha, beta) > rlm(*best):
-                    best = (alpha, beta)
-        return best, rlm(*best), len(rlm)
-
-    alpha, beta = start
-    if alpha not in CODES or beta not in CODES:
-        raise TrimError(f"start pair {start} is outside 0..7")
-    for _ in range(3):
-        before = (alpha, beta)
-        fetch([(code, beta) for code in CODES if (code, beta) not in rlm.results])
-        alpha = _best_code(lambda code: rlm(code, beta), alpha)
-        fetch([(alpha, code) for code in CODES if (alpha, code) not in rlm.results])
-        beta = _best_code(lambda code: rlm(alpha, code), beta)
-        if (alpha, beta) == before:
-            break
-    return (alpha, beta), rlm(alpha, beta), len(rlm)
-
-
-def choose_pair_grid(measure, coarse=(0, 2, 4, 6), seeds=2, prefetch=None, rounds=4):
-    """Return ((alpha, beta), rlm, simulations): a coarse grid, then hill climbs from its best points.
-
-    The coarse pairs are run first. From each of the `seeds` best of them, the
-    search moves to the best of the eight neighbours until none is better, at
-    most `rounds` moves. Two seeds keep it off the wrong side of a diagonal
-    ridge, where two far-apart pairs score nearly alike.
-    """
-    if any(code not in CODES for code in coarse) or not coarse:
-        raise TrimError(f"coarse codes {coarse} must lie in 0..7")
-    rlm = _Cached(measure, "RLM")
-    fetch = prefetch or (lambda pairs: None)
-
-    grid = [(alpha, beta) for alpha in coarse for beta in coarse]
-    fetch(grid)
-    ranked = sorted(grid, key=lambda pair: (-rlm(*pair), pair))
-    for best in ranked[:seeds]:
-        for _ in range(rounds):
-            around = [(best[0] + da, best[1] + db) for da in (-1, 0, 1) for db in (-1, 0, 1)
-                      if best[0] + da in CODES and best[1] + db in CODES]
-            fetch([pair for pair in around if pair not in rlm.results])
-            step = max(around, key=lambda pair: (rlm(*pair), pair == best))
-            if step == best:
-                break
-            best = step
-    best = max(rlm.results, key=lambda pair: (rlm.results[pair], -pair[0], -pair[1]))
+    fetch([(alpha, beta) for alpha in CODES for beta in CODES])
+    best = None
+    for alpha in CODES:
+        for beta in CODES:
+            if best is None or rlm(alpha, beta) > rlm(*best):
+                best = (alpha, beta)
     return best, rlm(*best), len(rlm)
 
 
@@ -248,12 +201,3 @@ def choose_pair_fit(levels, grid=(0, 4, 7), candidates=4, rounds=3, prefetch=Non
     rlm = {pair: rlm_of_shares(*value) for pair, value in shares.items()}
     best = max(rlm, key=lambda pair: (rlm[pair], -pair[0], -pair[1]))
     return best, rlm[best], len(shares)
-
-
-def _best_code(score, current):
-    # stay on a tie so that the search ends
-    values = {code: score(code) for code in CODES}
-    best = max(values.values())
-    if values[current] == best:
-        return current
-    return min(code for code in CODES if values[code] == best)

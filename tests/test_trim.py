@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sawlm.eye import rlm
-from sawlm.trim import PALINDROME, TrimError, choose_pair, choose_pair_fit, choose_pair_grid, choose_pga, read_levels
+from sawlm.trim import PALINDROME, TrimError, choose_pair_fit, choose_pair_full, choose_pga, read_levels
 
 HOLD = 1e-9
 START = 2e-9
@@ -167,98 +167,38 @@ def surface(best_alpha, best_beta):
     return measure
 
 
-@pytest.mark.parametrize("best", [(6, 2), (2, 6), (1, 7)])
-def test_pair_coordinate_search(best):
-    measure, calls = counted(surface(*best))
-    pair, value, simulations = choose_pair(measure)
-    assert pair == best
-    assert value == pytest.approx(0.97)
-    assert simulations == len(calls) < 64
-    assert max(calls.values()) == 1
-
-
-@pytest.mark.parametrize("best", [(6, 2), (2, 6)])
+@pytest.mark.parametrize("best", [(6, 2), (2, 6), (0, 7)])
 def test_pair_full_search(best):
     measure, calls = counted(surface(*best))
-    assert choose_pair(measure, full=True) == (best, pytest.approx(0.97), 64)
+    assert choose_pair_full(measure) == (best, pytest.approx(0.97), 64)
     assert max(calls.values()) == 1
 
 
-def test_pair_full_finds_what_coordinates_miss():
-    # a narrow peak off both lines through the start, beside a broad hill
+def test_pair_full_finds_a_narrow_peak():
+    # a narrow peak in a corner of the range, beside a broad hill in the middle
     def measure(alpha, beta):
         value = 0.93 - 0.002 * ((alpha - 4) ** 2 + (beta - 4) ** 2)
         return 0.96 if (alpha, beta) == (0, 7) else value
 
-    assert choose_pair(measure)[:2] == ((4, 4), pytest.approx(0.93))
-    assert choose_pair(measure, full=True)[:2] == ((0, 7), pytest.approx(0.96))
+    assert choose_pair_full(measure)[:2] == ((0, 7), pytest.approx(0.96))
 
 
-def test_pair_rejects_nan():
+def test_pair_full_rejects_nan():
     with pytest.raises(TrimError, match="RLM"):
-        choose_pair(lambda alpha, beta: math.nan)
+        choose_pair_full(lambda alpha, beta: math.nan)
 
 
-def test_pair_ties_keep_the_start():
-    # beta has no effect, so the coordinate search leaves it where it began
-    # and the full search takes the lowest tied pair
+def test_pair_full_tie_takes_the_lowest_pair():
     def measure(alpha, beta):
         return 0.95 - 0.01 * abs(alpha - 2)
 
-    assert choose_pair(measure, start=(4, 5))[:2] == ((2, 5), pytest.approx(0.95))
-    assert choose_pair(measure, full=True)[:2] == ((2, 0), pytest.approx(0.95))
+    assert choose_pair_full(measure)[:2] == ((2, 0), pytest.approx(0.95))
 
 
-def test_choose_pair_prefetches_whole_lines():
+def test_pair_full_prefetches_every_pair_once():
     asked = []
-    optimum = (2, 6)
-
-    def surface(alpha, beta):
-        return 1.0 - 0.01 * ((alpha - optimum[0]) ** 2 + (beta - optimum[1]) ** 2)
-
-    pair, value, count = choose_pair(surface, prefetch=asked.append)
-    assert pair == optimum
-    assert asked[0] == [(code, 4) for code in range(8)]
-    assert asked[1] == [(2, code) for code in range(8) if code != 4]
-    assert all(len(line) <= 8 for line in asked)
-
-
-@pytest.mark.parametrize("best", [(6, 2), (2, 6), (1, 7), (7, 0), (3, 3)])
-def test_pair_grid_search(best):
-    measure, calls = counted(surface(*best))
-    pair, value, simulations = choose_pair_grid(measure)
-    assert pair == best
-    assert value == pytest.approx(0.97)
-    assert simulations == len(calls) < 40
-    assert max(calls.values()) == 1
-
-
-def ridge(first, second):
-    # two hills at far ends of a diagonal ridge, with the heights given
-    def measure(alpha, beta):
-        one = first - 0.004 * ((alpha - 6) ** 2 + (beta - 1) ** 2)
-        two = second - 0.004 * ((alpha - 5) ** 2 + (beta - 6) ** 2)
-        return max(one, two)
-    return measure
-
-
-def test_pair_grid_takes_the_higher_of_two_ridge_ends():
-    assert choose_pair_grid(ridge(0.988, 0.977))[:2] == ((6, 1), pytest.approx(0.988))
-    assert choose_pair_grid(ridge(0.977, 0.988))[:2] == ((5, 6), pytest.approx(0.988))
-
-
-def test_pair_grid_batches_its_lines():
-    asked = []
-    choose_pair_grid(surface(6, 2), prefetch=asked.append)
-    assert asked[0] == [(alpha, beta) for alpha in (0, 2, 4, 6) for beta in (0, 2, 4, 6)]
-    assert all(len(line) <= 8 for line in asked[1:])
-
-
-def test_pair_grid_rejects_bad_codes_and_nan():
-    with pytest.raises(TrimError, match="coarse"):
-        choose_pair_grid(surface(2, 2), coarse=(0, 8))
-    with pytest.raises(TrimError, match="RLM"):
-        choose_pair_grid(lambda alpha, beta: math.nan)
+    choose_pair_full(surface(2, 6), prefetch=asked.append)
+    assert asked == [[(alpha, beta) for alpha in range(8) for beta in range(8)]]
 
 
 # pair search on a quadratic fit of the inner levels
