@@ -1,5 +1,6 @@
 * sawlm: PAM-4 VCSEL driver, top level
 
+.include sawlm_bias.spice
 .include sawlm_term.spice
 .include sawlm_sigbuf.spice
 .include sawlm_pdbuf.spice
@@ -8,10 +9,11 @@
 
 * signal path without CMFB, so that the loop testbench can break the loop at out
 .subckt sawlm_core in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd vss
-xterm in term2 term1 term0 vdd vss sawlm_term
-xsigbuf in n1 vdd vss sawlm_sigbuf
-xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd vss sawlm_pdbuf
-xpga n2 out pga3 pga2 pga1 pga0 vdd vss sawlm_pga
+xbias vbn vbp vdd vss sawlm_bias
+xterm in term2 term1 term0 vbn vbp vdd vss sawlm_term
+xsigbuf in n1 vbn vbp vdd vss sawlm_sigbuf
+xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vbn vbp vdd vss sawlm_pdbuf
+xpga n2 out pga3 pga2 pga1 pga0 vbn vbp vdd vss sawlm_pga
 
 * wire loads, estimated from a placement of the core about 60 um across
 xwin in vss cparasitic c=15f

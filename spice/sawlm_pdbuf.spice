@@ -1,6 +1,6 @@
 * sawlm_pdbuf: pre-distorting gm/gm buffer
 
-.subckt sawlm_pdbuf in out alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd vss
+.subckt sawlm_pdbuf in out alpha2 alpha1 alpha0 beta2 beta1 beta0 vbn vbp vdd vss
 
 * beta bit complements
 xbn0 beta0_n beta0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; static, minimum size

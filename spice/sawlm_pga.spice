@@ -10,7 +10,7 @@ xsn sn on vss vss sg13_lv_nmos w=17.5u l=0.13u ng=5 ; 2.5x the unit, about 15% g
 xsp sp on_n vdd vdd sg13_lv_pmos w=50u l=0.13u ng=10
 .ends sawlm_pga_unit
 
-.subckt sawlm_pga in out pga3 pga2 pga1 pga0 vdd vss
+.subckt sawlm_pga in out pga3 pga2 pga1 pga0 vbn vbp vdd vss
 
 * code bit complements
 xbn0 pga0_n pga0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; static, minimum size

@@ -1,6 +1,6 @@
 * sawlm_sigbuf: gm/gm signal buffer
 
-.subckt sawlm_sigbuf in out vdd vss
+.subckt sawlm_sigbuf in out vbn vbp vdd vss
 
 * driver
 xdn out in vss vss sg13_lv_nmos w=58.5u l=0.13u ng=15 ; gain about 1.1 into the load

@@ -1,6 +1,6 @@
 * sawlm_term: programmable 1/gm input termination
 
-.subckt sawlm_term in term2 term1 term0 vdd vss
+.subckt sawlm_term in term2 term1 term0 vbn vbp vdd vss
 
 * code bit complements
 xbn0 term0_n term0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; static, minimum size

@@ -19,10 +19,10 @@ density. Only the PMOS gates are split.
 
 | Stage | NMOS | PMOS |
 |---|---|---|
-| Termination (`in`) | diode-connected slices (fixed part and binary code slices), gate on `in` | per slice, gate coupled from `in` through cap_cmim and biased from vbp through rppd, so it acts as a diode above the coupling corner |
-| SIGBUF driver | gate on `in`, density of the termination's NMOS | gate coupled from `in`, biased from vbp |
+| Termination (`in`) | diode-connected slices (fixed part and binary code slices), gate on `in` | per slice, a diode-connected PMOS as before and a current source from vbp beside it |
+| SIGBUF driver | gate coupled from `in`, biased from vbn | gate coupled from `in`, biased from vbp |
 | SIGBUF load (n1) | diode-connected, gate fed through the existing rppd for its zero | gate coupled from n1, biased from vbp |
-| PDBUF driver | unchanged: split gate, replica bias, alpha and beta legs (D10's W range) | unchanged |
+| PDBUF driver | split gate, replica bias, alpha and beta legs (D10's W range), legs fed from the reference | the same |
 | PDBUF load (n2) | diode-connected, gate through its rppd | gate coupled from n2, biased from vbp |
 | PGA units | gate on n2, density of PDBUF's load NMOS | gate coupled from n2, biased from vbp |
 
@@ -30,18 +30,30 @@ A stage's gain is the ratio of driver to load conductance. Driver and load keep 
 PMOS width ratio, so the gain below the coupling corner (NMOS only) equals the gain above it, and
 the couplings add no shelf to the response.
 
+The termination keeps its self-biased slices, because `in` has to charge the discharged 2.2 nF
+board capacitor at power-up. A current source alone charges it at about 0.24 V/us (review H6),
+while the diode-connected PMOS gives several mA at `in` = 0 and fades as `in` nears its DC. The
+current sources add the current that the slices lack at the slow corners. SIGBUF's driver takes
+both gates from couplings, so the slow tail of `in` does not reach n1.
+
 The reference is a new block, sawlm_bias: a constant-gm core (an NMOS beta multiplier with an
-rppd in the source of its wide device, long channels, cascoded, with a start-up kick), whose
-current is copied into a diode-connected sg13_lv PMOS of the signal path's channel length. Its
-gate is vbp, decoupled to vdd by a MIM capacitor. The PMOS of the path run at the replica's
-density, and the NMOS at the density that the PMOS current and their own widths give. The gm of
-each stage then follows one rppd, as do the termination's conductance and the poles.
+rppd in the source of its wide device, long channels and no stacked diodes, with a start-up kick),
+whose current sets vbn in a diode-connected NMOS of the path's channel length. vbp is servoed so
+that a replica PMOS, with its drain on an NMOS diode of the path's density, carries the same
+current (review H8): a diode-connected PMOS would sit at its own Vsg, while the path's PMOS sit
+at vdd minus the NMOS Vgs, and the current would then spread 1.4 to 1 over the corners on that
+alone. Both outputs are decoupled by MIM capacitors. The gm of each stage then follows one rppd.
 
 The PDBUF drivers keep their split gates and the W range of D10. Their mirror legs now take the
 reference current in place of the blend of a trip-point replica and a resistor current, because
 the trip-point part collapses at the headroom corner.
 
 No well bias is used.
+
+n2 sits at the NMOS Vgs, 70 mV above VDD/2 at ss_cold, so the 450 mVpp at PDBUF's output leaves
+the driver PMOS only about 0.24 V at the top of the swing and compresses the top more than the
+bottom (review H7). That is even order, which alpha trims. A wider PGA with a smaller swing at n2
+is the other way, paid in PDBUF's bandwidth.
 
 ## Budget at ss_cold
 
@@ -55,7 +67,8 @@ No well bias is used.
 
 ## Start-up
 
-The reference starts from its own kick, like the CMFB bias. Before it is up the PMOS of the path
-are off and each node falls to 0 V through its NMOS diode. Once vbp settles (tens of ns), each
-PMOS gate follows vbp through its coupling R C (about 100 ns), so the nodes settle about 0.5 us
-after the supply, within the bias_startup window that starts at 1 us.
+The reference starts from its own kick, like the CMFB bias. The coupled PMOS gates start at 0 V
+with their capacitors discharged, so the PMOS are fully on at first and pull their nodes up; then
+each gate follows vbp through its coupling R C (about 100 ns), and the nodes settle about 0.5 us
+after the supply, within the bias_startup window that starts at 1 us. `in` is pulled up by the
+termination's diode-connected PMOS and then settles with the board tail (about 220 ns).
