@@ -25,6 +25,9 @@ PGA_STEPS = 11
 CMFB_RANGE = 0.1
 CMFB_SPREAD = 0.01
 SPOT = 2e9
+# the reference of the signal path, for blocks simulated alone
+BIAS = "xbias vbn vbp vdd 0 sawlm_bias"
+BLOCKS = ("bias", "term", "sigbuf", "pdbuf", "pga", "cmfb")
 RESPONSE_TOP = 16e9
 
 
@@ -162,7 +165,7 @@ class Fitter:
         points.append((stop, points[-1][1]))
         source = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
         body = self.code_sources(MID, MID, MID, 15) + [
-            "xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd 0 sawlm_pdbuf",
+            BIAS, "xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vbn vbp vdd 0 sawlm_pdbuf",
             ".csparam vsupply={vdd}", f"vin n1 0 dc {idle:.6f} pwl({source})"]
         control = []
         for alpha in GRID:
@@ -200,7 +203,7 @@ class Fitter:
         low, high = low - margin, high + margin
         reference = (low + high) / 2
         body = self.code_sources(0, 0, 0, 15) + [
-            ".csparam vsupply={vdd}", "xpga pin pout pga3 pga2 pga1 pga0 vdd 0 sawlm_pga",
+            ".csparam vsupply={vdd}", BIAS, "xpga pin pout pga3 pga2 pga1 pga0 vbn vbp vdd 0 sawlm_pga",
             f"vpin pin 0 dc {reference:.6f}", "vpout pout 0 dc {vdd/2}"]
         step = (high - low) / 60
         control = []
@@ -315,21 +318,22 @@ class Fitter:
         idle = sum(weights[a] * weight_b * self.parameters[f"pdbuf_a{a}_b{b}_c0_v"]
                    for a in GRID for b, weight_b in zip(GRID, grid_weights(beta)))
         body = self.code_sources(term, alpha, beta, pga) + [".csparam vsupply={vdd}"]
-        for block in ("term", "sigbuf", "pdbuf", "pga", "cmfb"):
+        for block in BLOCKS:
             body.append(f"vdd_{block} vdd_{block} 0 dc {{vdd}}")
-        body += ["xterm in term2 term1 term0 vdd_term 0 sawlm_term", f"vin in 0 dc {in_ref:.6f}",
-                 "xsigbuf in n1 vdd_sigbuf 0 sawlm_sigbuf",
-                 f"xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd_pdbuf 0 sawlm_pdbuf",
-                 "xpga n2copy out pga3 pga2 pga1 pga0 vdd_pga 0 sawlm_pga", f"vn2 n2copy 0 dc {idle:.6f}",
+        body += ["xbias vbn vbp vdd_bias 0 sawlm_bias",
+                 "xterm in term2 term1 term0 vbn vbp vdd_term 0 sawlm_term", f"vin in 0 dc {in_ref:.6f}",
+                 "xsigbuf in n1 vbn vbp vdd_sigbuf 0 sawlm_sigbuf",
+                 "xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vbn vbp vdd_pdbuf 0 sawlm_pdbuf",
+                 "xpga n2copy out pga3 pga2 pga1 pga0 vbn vbp vdd_pga 0 sawlm_pga", f"vn2 n2copy 0 dc {idle:.6f}",
                  "vout out 0 dc {vdd/2}", "xcmfb cmfbout vdd_cmfb 0 sawlm_cmfb", "vcmfb cmfbout 0 dc {vdd/2}"]
-        control = ["op"] + [f"echo supply_{block} = $&i(vdd_{block})" for block in ("term", "sigbuf", "pdbuf", "pga", "cmfb")]
+        control = ["op"] + [f"echo supply_{block} = $&i(vdd_{block})" for block in BLOCKS]
         control += ["echo output_pga = $&i(vout)", "echo output_cmfb = $&i(vcmfb)"]
         log = self.deck("supply", body, control)
         found = {name: float(value) for name, value in re.findall(r"(?m)^(supply_\w+|output_\w+) = (\S+)", log)}
-        if len(found) != 7:
-            raise fit.FitError(f"the supply deck printed {len(found)} of 7 currents")
+        if len(found) != len(BLOCKS) + 2:
+            raise fit.FitError(f"the supply deck printed {len(found)} of {len(BLOCKS) + 2} currents")
         # current from each block's supply, less what its output sends into a held node
-        currents = {block: -found[f"supply_{block}"] for block in ("term", "sigbuf", "pdbuf")}
+        currents = {block: -found[f"supply_{block}"] for block in ("bias", "term", "sigbuf", "pdbuf")}
         currents["pga"] = -found["supply_pga"] - max(found["output_pga"], 0.0)
         currents["cmfb"] = -found["supply_cmfb"] - found["output_cmfb"]
         return currents
