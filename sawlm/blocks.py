@@ -22,6 +22,7 @@ HOLD_STEP = "50p"
 LEVELS = 9
 OUT_RANGE = 0.25
 PGA_STEPS = 11
+PGA_LEVELS = 15
 CMFB_RANGE = 0.1
 CMFB_SPREAD = 0.01
 SPOT = 2e9
@@ -62,17 +63,42 @@ class Fitter:
         return [f"alter v{name}{index} dc = {'$&vsupply' if bit else 0}"
                 for index, bit in zip(reversed(range(count)), bits(code, count))]
 
+    @staticmethod
+    def staircase(centre, levels):
+        """(order, PWL points, stop) of quasi-static holds at `levels`, from a settled start at `centre`."""
+        order = fit.staircase(len(levels))
+        points = [(0.0, centre)]
+        for index, level in enumerate(order):
+            edge = HOLD + index * HOLD
+            points += [(edge, points[-1][1]), (edge + 40e-12, levels[level])]
+        stop = HOLD + len(order) * HOLD
+        points.append((stop, points[-1][1]))
+        return order, " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points), stop
+
     def chain(self):
-        """The core with in and out held: termination, SIGBUF and small-signal responses."""
+        """The core with in and out held: termination, SIGBUF and small-signal responses.
+
+        SIGBUF's driver gates are coupled, and the termination's power-up charger watches a
+        low-passed copy of in, so both are read from quasi-static holds about the idle point
+        that a DC sweep first finds.
+        """
         core = ["xcore in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 pga1 pga0 vdd 0 sawlm_core",
-                ".csparam vsupply={vdd}", "vin in 0 dc {vdd/2} ac 1", "vout out 0 dc {vdd/2} ac 0"]
-        body = [top_level()] + self.code_sources(0, MID, MID, 15) + core
-        control = []
+                ".csparam vsupply={vdd}", "vout out 0 dc {vdd/2} ac 0"]
+        body = [top_level()] + self.code_sources(MID, MID, MID, 15) + core
         low, high = self.vdd / 2 - 0.35, self.vdd / 2 + 0.35
+        control = [f"dc vin {low:.4f} {high:.4f} {IN_STEP}", f"wrdata {self.prefix}term_dc.dat i(vin)"]
+        self.deck("idle", body + ["vin in 0 dc {vdd/2}"], control)
+        volts, values = self.read("term_dc", 1)
+        in_ref = fit.crossing(volts, -values[0], 0.0, "termination current")
+        self.parameters["in_ref_v"] = in_ref
+        self.parameters["in_range_v"] = IN_RANGE
+
+        order, source, stop = self.staircase(in_ref, in_ref + np.linspace(-IN_RANGE, IN_RANGE, LEVELS))
+        control = []
         for code in range(8):
             control += self.code_alters("term", code, 3)
-            control += [f"dc vin {low:.4f} {high:.4f} {IN_STEP}",
-                        f"wrdata {self.prefix}term{code}.dat i(vin) v(xcore.n1) i(vdd) i(vout)"]
+            control += [f"tran {HOLD_STEP} {stop:.6g}",
+                        f"wrdata {self.prefix}term{code}.dat v(in) i(vin) v(xcore.n1) i(vdd) i(vout)"]
         control += self.code_alters("term", MID, 3)
         control += ["ac dec 40 10k 40g",
                     "let sig_real = real(v(xcore.n1) / v(in))", "let sig_imag = imag(v(xcore.n1) / v(in))",
@@ -83,23 +109,24 @@ class Fitter:
                     "ac dec 10 1g 4g",
                     "let out_susceptance = imag(-i(vout) / v(out))",
                     f"wrdata {self.prefix}ac_out.dat out_susceptance"]
-        self.deck("chain", body, control)
+        self.deck("chain", body + [f"vin in 0 dc {in_ref:.6f} ac 1 pwl({source})"], control)
+        freq, values = self.read("ac_chain", 5)
+        sig_coupling, _ = fit.corners(freq, np.abs(values[0] + 1j * values[1]), "SIGBUF response", 1e8)
 
         # termination: current into in, bit-linear in the code
-        curves = {code: self.read(f"term{code}", 4) for code in range(8)}
-        volts, values = curves[MID]
-        in_ref = fit.crossing(volts, -values[0], 0.0, "termination current")
-        self.parameters["in_ref_v"] = in_ref
-        self.parameters["in_range_v"] = IN_RANGE
+        holds = {}
+        for code in range(8):
+            time, values = self.read(f"term{code}", 5)
+            holds[code] = (time, values)
+            x, current = fit.hold_points(time, values[0], -values[1], HOLD, HOLD, order)
+            fit.polynomial(x - in_ref, current, 3, f"termination at code {code}", slope=1)
         rows, currents = [], []
-        for code, (volts, values) in curves.items():
-            inside = np.abs(volts - in_ref) <= IN_RANGE
-            x = volts[inside] - in_ref
-            fit.polynomial(x, -values[0][inside], 3, f"termination at code {code}", slope=1)
+        for code, (time, values) in holds.items():
+            x, current = fit.hold_points(time, values[0], -values[1], HOLD, HOLD, order)
             flags = [1.0] + [float(bit) for bit in reversed(bits(code, 3))]
-            for value, current in zip(x, -values[0][inside]):
+            for value, amps in zip(x - in_ref, current):
                 rows.append([flag * value ** power for power in range(4) for flag in flags])
-                currents.append(current)
+                currents.append(amps)
         solution, *_ = np.linalg.lstsq(np.array(rows), np.array(currents), rcond=None)
         error = float(np.max(np.abs(np.array(rows) @ solution - np.array(currents))))
         units = ["a", "a_v", "a_v2", "a_v3"]
@@ -108,20 +135,20 @@ class Fitter:
                 self.parameters[f"{prefix}_c{power}_{units[power]}"] = float(solution[4 * power + part])
         self.figures["term_fit_error_ua"] = error * 1e6
 
-        # SIGBUF static transfer
-        volts, values = curves[MID]
-        inside = np.abs(volts - in_ref) <= IN_RANGE
-        coefficients = fit.polynomial(volts[inside] - in_ref, values[1][inside], 5, "SIGBUF transfer", slope=-1)
+        # SIGBUF static transfer against the swing that its coupled gates see
+        time, values = holds[MID]
+        swing = values[0] - (fit.low_pass(time, values[0], fit.tau(sig_coupling)) if sig_coupling else in_ref)
+        x, y = fit.hold_points(time, swing, values[2], HOLD, HOLD, order)
+        coefficients = fit.polynomial(x, y, 5, "SIGBUF transfer", slope=-1)
         for power, unit in enumerate(("v", "v_v", "1_v", "1_v2", "1_v3", "1_v4")):
             self.parameters[f"sigbuf_c{power}_{unit}"] = float(coefficients[power])
         self.sigbuf_transfer = coefficients
         self.figures["sigbuf_gain"] = float(coefficients[1])
-        self.figures["sigbuf_fit_error_mv"] = fit.polynomial_error(volts[inside] - in_ref, values[1][inside], coefficients) * 1e3
-        supply = float(np.interp(in_ref, volts, -values[2]))
-        pga_idle = float(np.interp(in_ref, volts, values[3]))
+        self.figures["sigbuf_fit_error_mv"] = fit.polynomial_error(x, y, coefficients) * 1e3
+        supply = float(np.mean(-values[3][time < HOLD]))
+        pga_idle = float(np.mean(values[4][time < HOLD]))
 
         # responses, the coupling high-pass and the pin capacitances
-        freq, values = self.read("ac_chain", 5)
         sig_response = values[0] + 1j * values[1]
         pd_response = values[2] + 1j * values[3]
         _, sig_pole = fit.corners(freq, np.abs(sig_response), "SIGBUF response", 1e8)
@@ -154,16 +181,9 @@ class Fitter:
         """
         sigbuf = self.sigbuf_transfer
         idle = sigbuf[0]
-        order = fit.staircase(LEVELS)
-        levels = np.polynomial.polynomial.polyval(np.linspace(IN_RANGE, -IN_RANGE, LEVELS), sigbuf)
-        points = [(0.0, idle)]
         start = HOLD
-        for index, level in enumerate(order):
-            edge = start + index * HOLD
-            points += [(edge, points[-1][1]), (edge + 40e-12, levels[level])]
-        stop = start + len(order) * HOLD
-        points.append((stop, points[-1][1]))
-        source = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+        order, source, stop = self.staircase(idle, np.polynomial.polynomial.polyval(
+            np.linspace(IN_RANGE, -IN_RANGE, LEVELS), sigbuf))
         body = self.code_sources(MID, MID, MID, 15) + [
             BIAS, "xpdbuf n1 n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vbn vbp vdd 0 sawlm_pdbuf",
             ".csparam vsupply={vdd}", f"vin n1 0 dc {idle:.6f} pwl({source})"]
@@ -198,29 +218,36 @@ class Fitter:
         return min(outputs), max(outputs)
 
     def pga(self, low, high):
-        """PGA alone: output current against its input and its output voltage."""
+        """PGA alone: output current against its input and its output voltage.
+
+        The unit PMOS gates are coupled from the input, so the current is read from quasi-static
+        holds of the input at each output voltage.
+        """
         margin = 0.05
         low, high = low - margin, high + margin
         reference = (low + high) / 2
+        order, source, stop = self.staircase(reference, np.linspace(low, high, PGA_LEVELS))
         body = self.code_sources(0, 0, 0, 15) + [
             ".csparam vsupply={vdd}", BIAS, "xpga pin pout pga3 pga2 pga1 pga0 vbn vbp vdd 0 sawlm_pga",
-            f"vpin pin 0 dc {reference:.6f}", "vpout pout 0 dc {vdd/2}"]
-        step = (high - low) / 60
+            f"vpin pin 0 dc {reference:.6f} pwl({source})", "vpout pout 0 dc {vdd/2}"]
         control = []
         outs = np.linspace(-OUT_RANGE, OUT_RANGE, PGA_STEPS)
         for index, out in enumerate(outs):
-            control += [f"alter vpout dc = {self.vdd / 2 + out:.6f}", f"dc vpin {low:.6f} {high:.6f} {step:.6g}",
-                        f"wrdata {self.prefix}pga_y{index}.dat i(vpout)"]
+            control += [f"alter vpout dc = {self.vdd / 2 + out:.6f}", f"tran {HOLD_STEP} {stop:.6g}",
+                        f"wrdata {self.prefix}pga_y{index}.dat v(pin) i(vpout)"]
         control += [f"alter vpout dc = {self.vdd / 2:.6f}"]
         for code in (1, 2, 4, 8, 0):
             control += self.code_alters("pga", code, 4)
-            control += [f"dc vpin {low:.6f} {high:.6f} {step:.6g}", f"wrdata {self.prefix}pga_code{code}.dat i(vpout)"]
+            control += [f"tran {HOLD_STEP} {stop:.6g}", f"wrdata {self.prefix}pga_code{code}.dat v(pin) i(vpout)"]
         self.deck("pga", body, control)
+
+        def holds(name):
+            time, values = self.read(name, 2)
+            return fit.hold_points(time, values[0], values[1], HOLD, HOLD, order)
 
         xs, ys, currents = [], [], []
         for index, out in enumerate(outs):
-            volts, values = self.read(f"pga_y{index}", 1)
-            current = values[0]
+            volts, current = holds(f"pga_y{index}")
             fit.polynomial(volts, current, 1, f"PGA current at out {out:+.3f} V", slope=-1)
             xs.append(volts - reference)
             ys.append(np.full(volts.shape, out))
@@ -233,14 +260,13 @@ class Fitter:
         self.parameters.update(pga_ref_v=reference, pga_range_v=(high - low) / 2, out_range_v=OUT_RANGE)
         self.figures["pga_fit_error_ua"] = error * 1e6
 
-        # units of each code bit, from the transconductance over the sweep
-        volts, values = self.read("pga_code0", 1)
-        leak = values[0]
+        # units of each code bit, from the transconductance over the holds
+        volts, leak = holds("pga_code0")
         full = fit.slope(volts, currents[PGA_STEPS // 2] - leak, "PGA at pga 15")
         self.figures["pga_gm_ms"] = -full * 1e3
         for bit, code in enumerate((1, 2, 4, 8)):
-            volts, values = self.read(f"pga_code{code}", 1)
-            units = 15 * fit.slope(volts, values[0] - leak, f"PGA at pga {code}") / full
+            volts, current = holds(f"pga_code{code}")
+            units = 15 * fit.slope(volts, current - leak, f"PGA at pga {code}") / full
             if units <= 0:
                 raise fit.FitError(f"PGA bit {bit} turns on {units:.3g} units")
             self.parameters[f"pga_bit{bit}_units"] = units
