@@ -298,3 +298,102 @@ project's netlist.
      - mostly fixed: no sg13_lv finger is over 10 um, and each replica has its driver's finger
        width (4.3 and 5.66 um); the NMOS alpha legs keep 1.28 um fingers, which carry 50 to 78%
        of the driver's current density (matching them cost 3% of modulation at ss_hot)
+
+Review of the headroom route
+----------------------------
+
+When ss_cold moved to 1.08 V, the stages were moved to currents from a reference (doc/headroom.md).
+Before sizing, the route was given with the specification and the plan to a reviewer with no part
+in it, who worked the cases below in small ngspice decks of single sg13_lv devices and the
+termination and SIGBUF sized from the route. H2 and H5 are the plan's own findings on the same
+change, and L1 to L4 are repairs to the landed design that were found in its review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H6
+     - With the board capacitor discharged, a termination whose PMOS is a current source of
+       about 0.65 mA charges 2.2 nF at 0.24 V/us, so `in` still moves 182 mV between 1 and 2 us
+       at ss_cold (31 mV at ff_cold) against the 10 mV of bias_startup; a plain source at vbp
+       with a 50 ohm NMOS alone still moves 33 mV.
+     - blocking
+     - A large-signal pull-up at `in` that is idle at its DC point.
+     - startup bench at ss_cold and ff_cold with the board capacitor discharged (bias_error_mv
+       covers `in` and n1); the ss 1.20 V -10 C crossing.
+     - STATUS_H6
+   * - H7
+     - n2 sits at the NMOS Vgs, 0.611 V at ss_cold, so 450 mVpp at n2 leaves the driver PMOS
+       0.244 V of Vsd at the top of the swing, where it loses 26% of its current against 15% for
+       the NMOS at the bottom: even-order compression set by the supply.
+     - serious
+     - Hold n2 nearer VDD/2, or cut the swing at n2 with a wider PGA, or budget the compression
+       inside alpha's range.
+     - eye at ss_cold with alpha's chosen code not at either end of its range.
+     - STATUS_H7
+   * - H8
+     - A diode-connected replica PMOS sits at its own Vsg while the path's PMOS sit at vdd minus
+       the NMOS Vgs; at equal gate voltage the path current is 0.90 of the replica's at ss_cold
+       and 1.28 at ff_cold, a 1.43 to 1 spread on that alone, more than the route's budget for
+       the whole reference.
+     - serious
+     - Servo vbp so that a replica PMOS with its drain on an NMOS diode of the path's density
+       carries the reference current.
+     - an operating point at the four corners with each stage's current over the reference
+       current.
+     - STATUS_H8
+   * - H9
+     - Self-biased cascodes in the reference need two PMOS Vsg of 0.55 V each at ss_cold, more
+       than the 1.08 V supply.
+     - blocking if self-biased
+     - No stacked self-biased cascodes; long channels instead.
+     - the reference's current over vdd from 0 to 1.32 V and its start-up at ramps from 10 ns
+       to 1 ms.
+     - STATUS_H9
+   * - H2
+     - A 100 mV overdrive floor for PDBUF's drivers would remove beta's expansive codes.
+     - serious
+     - The floor applies to the linear stages only; the drivers keep D10's W range.
+     - bias deck's W at every corner; the 64-pair static map at ss_cold.
+     - STATUS_H2
+   * - H5
+     - A well bias can only add current and forward-biases the wells at power-up.
+     - serious
+     - No well bias is used; every stage current comes from the reference.
+     - none needed, as no well bias is built (netlists).
+     - closed: no well bias in the design
+   * - L1
+     - PDBUF's coupling capacitors sat about 100 um from the gates they drive, so the gate nets
+       carried long wires on their highest-impedance nodes.
+     - serious
+     - Capacitors beside the gates they drive.
+     - extracted gate-net capacitance before and after; pdbuf_bandwidth at ss_cold.
+     - STATUS_L1
+   * - L2
+     - `out` goes below vss at power-up with the cathode on (about -0.2 V), which forward-biases
+       the drain junctions on `out` lightly; nothing showed it.
+     - serious
+     - The startup bench prints the lowest `out` in every case, and the project row out_floor
+       holds it above -0.3 V at every corner.
+     - startup bench, row out_floor.
+     - STATUS_L2
+   * - L3
+     - The eye bench kept three pair searches that only comparison runs used.
+     - minor
+     - The fitted search stays, with the full 64-pair map for one-off runs (SAWLM_SEARCH=full);
+       the grid and coordinate searches and their tests are removed.
+     - pytest of the full map and the fitted search.
+     - fixed
+   * - L4
+     - `make eye` printed nothing for minutes on a clean clone.
+     - minor
+     - The eye testbench writes a line to progress.log in its run folder after each step
+       (bias, pga code, pairs, PRBS7 record), and `make eye` follows it.
+     - `make eye` on a clean clone.
+     - STATUS_L4

@@ -49,7 +49,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     // its response, (1 + zero s) / (1 + pole_sum s + pole_product s^2)
     (* units="s" *) parameter real sigbuf_zero_s = 0.0;
     (* units="s" *) parameter real sigbuf_pole_sum_s = 1e-11 from (0:inf);
-    (* units="s^2" *) parameter real sigbuf_pole_product_s2 = 1e-23 from (0:inf);
+    (* units="s^2" *) parameter real sigbuf_pole_product_s2 = 1e-23 from [0:inf);
 
     // PDBUF coupling: the gates follow V(sig) through a high-pass
     (* units="s" *) parameter real coupling_tau_s = 1e-7 from (0:inf);
@@ -113,7 +113,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     (* units="1/V^4" *) parameter real pdbuf_a7_b7_c5_1_v4 = 0.0;
     (* units="s" *) parameter real pdbuf_zero_s = 0.0;
     (* units="s" *) parameter real pdbuf_pole_sum_s = 1e-11 from (0:inf);
-    (* units="s^2" *) parameter real pdbuf_pole_product_s2 = 1e-23 from (0:inf);
+    (* units="s^2" *) parameter real pdbuf_pole_product_s2 = 1e-23 from [0:inf);
 
     // PGA: current into out at pga 15, a quintic in (V(pd) - pga_ref_v) times
     // a quadratic in (V(out) - V(vdd)/2), scaled by the units that the code turns on

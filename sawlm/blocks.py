@@ -149,6 +149,7 @@ class Fitter:
         pga_idle = float(np.mean(values[4][time < HOLD]))
 
         # responses, the coupling high-pass and the pin capacitances
+        freq, values = self.read("ac_chain", 5)
         sig_response = values[0] + 1j * values[1]
         pd_response = values[2] + 1j * values[3]
         _, sig_pole = fit.corners(freq, np.abs(sig_response), "SIGBUF response", 1e8)

@@ -108,23 +108,32 @@ def second_order(freq, response, what, iterations=6):
     # frequency scaled to its top, so that the columns are alike in size
     scale = 2 * math.pi * freq[-1]
     s = 2j * math.pi * freq / scale
-    weight = np.ones(freq.size)
-    for _ in range(iterations):
-        # unknowns b0, b1, a1, a2 of (b0 + b1 s) = H (1 + a1 s + a2 s^2)
-        terms = np.stack([np.ones_like(s), s, -response * s, -response * s * s], axis=1) * weight[:, None]
-        target = response * weight
-        rows = np.concatenate([terms.real, terms.imag])
-        solution, *_ = np.linalg.lstsq(rows, np.concatenate([target.real, target.imag]), rcond=None)
-        b0, b1, a1, a2 = solution
-        weight = 1 / np.abs(1 + a1 * s + a2 * s * s)
+    b0, b1, a1, a2 = _levy(s, response, 2, iterations)
+    if a1 > 0 and a2 <= 0:
+        # a stage whose zero cancels one of its poles: one pole fits, and a second would go unstable
+        b0, b1, a1, a2 = _levy(s, response, 1, iterations)
     model = (b0 + b1 * s) / (1 + a1 * s + a2 * s * s)
     error = float(np.max(np.abs(model - response)) / np.abs(response).max())
     b1, a1, a2 = b1 / scale, a1 / scale, a2 / scale ** 2
-    if not (a1 > 0 and a2 > 0):
+    if not (a1 > 0 and a2 >= 0):
         raise FitError(f"{what}: fitted poles are not stable (sum {a1:.3g} s, product {a2:.3g} s^2)")
     if b0 == 0:
         raise FitError(f"{what}: fitted gain is zero")
     return float(b0), float(b1 / b0), float(a1), float(a2), error
+
+
+def _levy(s, response, order, iterations):
+    """(b0, b1, a1, a2) of (b0 + b1 s) = H (1 + a1 s + a2 s^2), with a2 held at 0 for order 1."""
+    weight = np.ones(s.size)
+    for _ in range(iterations):
+        columns = [np.ones_like(s), s, -response * s] + ([-response * s * s] if order == 2 else [])
+        terms = np.stack(columns, axis=1) * weight[:, None]
+        target = response * weight
+        rows = np.concatenate([terms.real, terms.imag])
+        solution, *_ = np.linalg.lstsq(rows, np.concatenate([target.real, target.imag]), rcond=None)
+        b0, b1, a1, a2 = (*solution, 0.0) if order == 1 else solution
+        weight = 1 / np.abs(1 + a1 * s + a2 * s * s)
+    return b0, b1, a1, a2
 
 
 def tau(frequency):

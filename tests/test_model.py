@@ -80,6 +80,19 @@ def test_second_order_recovers_zero_and_poles(zero):
     assert error < 1e-6
 
 
+def test_second_order_falls_back_to_one_pole():
+    # a second zero above the pole pushes the two-pole fit into the right half-plane
+    freq = np.logspace(8, 10.2, 120)
+    s = 2j * math.pi * freq
+    response = -1.2 * (1 + 8e-12 * s) * (1 + 3e-12 * s) / (1 + 36e-12 * s)
+    gain, zero, total, product, error = model.second_order(freq, response, "stage")
+    assert product == 0
+    assert gain == pytest.approx(-1.2, rel=0.01)
+    assert total == pytest.approx(38.5e-12, rel=0.05)
+    assert zero == pytest.approx(12.4e-12, rel=0.05)
+    assert error < 0.06
+
+
 def test_second_order_rejects_unstable_fit():
     freq = np.logspace(8, 10.3, 120)
     s = 2j * math.pi * freq
