@@ -1,6 +1,6 @@
 sawlm pga_block: PGA alone, modulation current at pga 15 with quasi-static levels
+.include ../spice/sawlm_bias.spice
 .include ../spice/sawlm_pga.spice
-.param vdd=1.2
 .param ivcsel_mean=6m
 .csparam vsupply={vdd}
 .csparam ivcsel_mean={ivcsel_mean}
@@ -10,21 +10,27 @@ vpga2 pga2 0 dc {vdd}
 vpga1 pga1 0 dc {vdd}
 vpga0 pga0 0 dc {vdd}
 
-* input: PDBUF's swing around the PGA's own trip point
+* reference, as in the core
+xbias vbn vbp vdd 0 sawlm_bias
+
+* input: PDBUF's swing around its output's DC
+* PDBUF's load NMOS runs at the vbn density, so n2 sits at v(vbn) and the source follows it.
 * 270 mVpp is the least swing that PDBUF gives the PGA at mid codes over the four corners
 * (273 to 296 mVpp in the chain's imod testbench). 75 ohm is PDBUF's output resistance at
 * ss_hot (36 ohm at tt), and the 60 ps edges follow its pole. Holds of optical levels
 * 1 3 0 2 2 0 3 1 last 1 ns each. The PGA inverts, so level k is driven (1.5 - k) steps
-* above the trip point.
+* above the DC.
 .param swing=0.27
 .param step={swing/3}
-vbias mid 0 dc {vdd/2}
-vpattern src mid dc 0 pwl(0 0 1n 0 1.06n {0.5*step} 2n {0.5*step} 2.06n {-1.5*step}
+ebias mid 0 vbn 0 1
+vpattern src mid dc 0 ac 1 pwl(0 0 1n 0 1.06n {0.5*step} 2n {0.5*step} 2.06n {-1.5*step}
 + 3n {-1.5*step} 3.06n {1.5*step} 4n {1.5*step} 4.06n {-0.5*step} 6n {-0.5*step}
 + 6.06n {1.5*step} 7n {1.5*step} 7.06n {-1.5*step} 8n {-1.5*step} 8.06n {0.5*step} 9n {0.5*step})
 rsource src in 75
 
-xdut in dutout pga3 pga2 pga1 pga0 vdd 0 sawlm_pga
+* the PGA has a supply of its own, for its current
+vddpga vddpga 0 dc {vdd}
+xdut in dutout pga3 pga2 pga1 pga0 vbn vbp vddpga 0 sawlm_pga
 vdutout out dutout dc 0
 
 * mean current: a copy of the CMFB's output PMOS with its gate set by the trim below
@@ -44,41 +50,30 @@ vhold hold 0 dc {vdd/2}
 rhold hold out 1m
 
 .control
-* With out held at VDD/2, three searches run on the same operating points: the cathode
-* for the mean VCSEL current, the source gate for the same current, and the input bias
-* at which the PGA sinks nothing (its trip point).
+* With out held at VDD/2, two searches run on the same operating points: the cathode for
+* the mean VCSEL current, and the source gate for the current that the VCSEL and the PGA
+* take together, as the CMFB would set it.
 set cathode = -1.4
 let gate_low = 0
 let gate_high = vsupply
-let bias_low = 0
-let bias_high = vsupply
 repeat 32
   let gate = (gate_low + gate_high) / 2
-  let bias = (bias_low + bias_high) / 2
   alter vcathode dc = $cathode
   alter vgate dc = $&gate
-  alter vbias dc = $&bias
   op
   let cathode = $cathode + (v(ij) * 1e-3 - ivcsel_mean) * 70
   set cathode = "$&cathode"
-  let source_current = i(vsource)
-  let pga_current = i(vdutout)
-  if source_current > ivcsel_mean
+  let source_excess = i(vsource) - i(vdutout) - ivcsel_mean
+  if source_excess > 0
     let gate_low = gate
   else
     let gate_high = gate
-  end
-  if pga_current > 0
-    let bias_high = bias
-  else
-    let bias_low = bias
   end
 end
 alter vcathode dc = $cathode
 op
 let vcsel_error = abs(v(ij) * 1e-3 - ivcsel_mean)
-let source_error = abs(i(vsource) - ivcsel_mean)
-let pga_error = abs(i(vdutout))
+let source_error = abs(i(vsource) - i(vdutout) - ivcsel_mean)
 if vcsel_error > 1e-6
   echo error: no cathode voltage gives the mean VCSEL current
   quit 1
@@ -87,13 +82,18 @@ if source_error > 1e-6
   echo error: no source gate voltage gives the mean current
   quit 1
 end
-if pga_error > 1e-6
-  echo error: no input bias leaves the PGA current at zero
-  quit 1
-end
+let pga_current = -i(vddpga) * 1e3
+let pga_sink = i(vdutout) * 1e3
 echo cathode_v = $cathode
 echo source_gate_v = "$&gate"
-echo trip_v = "$&bias"
+echo input_dc_v = $&v(in)
+echo pga_current_ma = $&pga_current
+echo pga_sink_ma = $&pga_sink
+
+* input capacitance at 1 GHz, with out on its load as in the core
+ac lin 1 1g 1g
+let input_cap = -imag(i(vpattern)) / (2 * pi * 1e9) * 1e15
+echo input_cap_ff = $&input_cap
 
 alter rhold = 1e15
 tran 2p 9n

@@ -1,10 +1,13 @@
-# sawlm_pga layout: 15 inverter units and a dummy in a 4 x 4 common-centroid array
+# sawlm_pga layout: 15 inverter units and a dummy in a 4 x 4 common-centroid array, with the
+# PMOS gate couplings of the four code bits beside it
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import (extend_stripes, gate_bar, label, layout, mos, place, rect, stack, tap_rail,
-                 tap_stripes, vias, write)
+from kit import (extend_stripes, gate_bar, label, layer, layout, mos, place, rect, stack,
+                 tap_rail, tap_stripes, vias, write)
 
 OUTPUT = "build/gds/sawlm_pga.gds"
 
@@ -19,6 +22,7 @@ IN_X = 6.3
 OUT_X = 9.3
 ON_X = 1.9
 ON_N_X = 4.6
+GATE_X = 8.0
 
 # code bit of each place, top row first, with d for the dummy
 # One unit cannot sit on the centroid of a 4 x 4 array, so bit 0 and the dummy share the
@@ -41,9 +45,27 @@ ARRAY_HEIGHT = 4 * UNIT_HEIGHT
 VSS_STRAP = (40.6, 41.8)
 VDD_STRAP = (42.4, 43.6)
 
+# PMOS gate nets: a metal5 track of each bit in every row, and a metal4 spine of each bit right
+# of the straps up to a metal4 track above the array
+# Spines further right end lower, so that no spine crosses another bit's track.
+GATE_TRACK = {3: 4.75, 2: 5.3, 1: 5.85, 0: 6.4}
+SPINE_X = {3: 44.6, 2: 45.4, 1: 46.2, 0: 47.0}
+BUS_Y = {0: 54.2, 1: 55.0, 2: 55.8, 3: 56.6}
+
+# coupling capacitors (side) and bias resistors (width, length, bends), as in the schematic
+# A bent rppd takes the length of one stripe, while extraction counts the whole path through
+# each bend as well, so we draw the stripes that shorter. Odd bends keep both ends together.
+CAPACITORS = {3: 39.15, 2: 28.3, 1: 21.6, 0: 18.25}
+RESISTORS = {3: (0.5, 77.0, 1), 2: (0.5, 147.0, 3), 1: (0.5, 256.0, 7), 0: (0.5, 367.0, 9)}
+BEND_SPACE = 1.0
+RESISTOR_X = 48.5
+RESISTOR_Y = 1.0
+CAP_Y = 58.0
+VBP_BAR = 41.0
+
 # unit and inverter devices
-switch_n = mos("nmos", 17.5, 0.13, 5)
-signal_n = mos("nmos", 7.0, 0.13, 2)
+switch_n = mos("nmos", 15.0, 0.13, 5)
+signal_n = mos("nmos", 6.0, 0.13, 2)
 signal_p = mos("pmos", 20.0, 0.13, 5)
 switch_p = mos("pmos", 50.0, 0.13, 10)
 inverter_n = mos("nmos", 0.5, 0.13, 1)
@@ -67,7 +89,7 @@ def unit_devices(cell):
     bars = {
         "on": gate_bar(cell, switch_n, SWITCH_X, top_n),
         "in_n": gate_bar(cell, signal_n, SIGNAL_X, top_n),
-        "in_p": gate_bar(cell, signal_p, SIGNAL_X, PMOS_Y, above=False),
+        "gate": gate_bar(cell, signal_p, SIGNAL_X, PMOS_Y, above=False),
         "on_n": gate_bar(cell, switch_p, SWITCH_X, PMOS_Y, above=False),
     }
     return bars
@@ -90,8 +112,8 @@ tap_stripes(unit, signal_p, SIGNAL_X, (1, 3, 5), 7.2, 8.0)
 rect(unit, "metal2", 7.05, 7.2, 9.55, 8.0)
 
 # input and output columns
-rect(unit, "metal1", 6.0, bars["in_n"] - 0.13, 7.24, bars["in_p"] + 0.13)
-stack(unit, IN_X, 5.7, 1, 3)
+rect(unit, "metal1", 6.0, bars["in_n"] - 0.13, 7.24, bars["in_n"] + 0.72)
+stack(unit, IN_X, bars["in_n"] + 0.42, 1, 3)
 rect(unit, "metal3", IN_X - 0.2, 0.0, IN_X + 0.2, UNIT_HEIGHT)
 vias(unit, "via2", OUT_X - 0.2, 3.3, OUT_X + 0.2, 4.1)
 vias(unit, "via2", OUT_X - 0.2, 7.2, OUT_X + 0.2, 8.0)
@@ -101,11 +123,15 @@ rect(unit, "metal3", OUT_X - 0.2, 0.0, OUT_X + 0.2, UNIT_HEIGHT)
 stack(unit, ON_X, bars["on"], 1, 3)
 stack(unit, ON_N_X, bars["on_n"], 1, 3)
 
+# PMOS gate, down on metal2 to the gate tracks; the top cell drops its bit's via stack
+stack(unit, GATE_X, bars["gate"], 1, 2)
+rect(unit, "metal2", GATE_X - 0.15, min(GATE_TRACK.values()) - 0.3, GATE_X + 0.15, max(GATE_TRACK.values()) + 0.3)
+
 # dummy: every stripe and gate of each type tied to its rail through one metal2 plate
 dummy = layout.create_cell("sawlm_pga_dummy")
 bars = unit_devices(dummy)
-tap_stripes(dummy, switch_n, SWITCH_X, range(6), 1.7, 4.6)
-tap_stripes(dummy, signal_n, SIGNAL_X, range(3), 1.7, 4.6)
+tap_stripes(dummy, switch_n, SWITCH_X, range(6), 1.7, 4.1)
+tap_stripes(dummy, signal_n, SIGNAL_X, range(3), 1.7, 4.1)
 tap_stripes(dummy, switch_p, SWITCH_X, range(11), 7.0, 11.4)
 tap_stripes(dummy, signal_p, SIGNAL_X, range(6), 7.0, 10.4)
 for x1, x2 in ((SWITCH_X + 0.34, SWITCH_X + 2.5), (SIGNAL_X + 0.34, SIGNAL_X + 0.98)):
@@ -158,6 +184,12 @@ for row in range(4):
         vias(top, "via3", x + ON_X - 0.15, y + on - 0.15, x + ON_X + 0.15, y + on + 0.15, margin=0.055)
         rect(top, "metal3", x + ON_N_X - 0.15, y + 6.0, x + ON_N_X + 0.15, y + on_n + 0.15)
         vias(top, "via3", x + ON_N_X - 0.15, y + on_n - 0.15, x + ON_N_X + 0.15, y + on_n + 0.15, margin=0.055)
+        stack(top, x + GATE_X, y + GATE_TRACK[bit], 2, 5)
+
+    # gate tracks, each ending on its spine
+    for bit, track in GATE_TRACK.items():
+        rect(top, "metal5", 0.0, y + track - 0.15, SPINE_X[bit] + 0.2, y + track + 0.15)
+        rect(top, "via4", SPINE_X[bit] - 0.095, y + track - 0.095, SPINE_X[bit] + 0.095, y + track + 0.095)
 
     # this row's code bit inverter, from pgaN to pgaN_n
     place(top, inverter, INVERTER_X, y)
@@ -185,6 +217,72 @@ for column in range(4):
     vias(top, "via3", x + IN_X - 0.2, IN_TRUNK[0], x + IN_X + 0.2, IN_TRUNK[1])
     vias(top, "via3", x + OUT_X - 0.2, OUT_TRUNK[0], x + OUT_X + 0.2, OUT_TRUNK[1])
 
+# bias resistors right of the spines, turned so that both ends are on top
+# The first end of each joins the vbp bar, the second rises on metal3 to its bit's bus.
+def resistor(width, length, bends):
+    stripe = round((length - bends * (2 * width + BEND_SPACE)) / (bends + 1), 3)
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % stripe,
+                                                   "b": str(bends), "ps": "%gu" % BEND_SPACE})
+    body = pya.Region(cell.begin_shapes_rec(layer["polyres"])).merged()
+    if body.count() != 1 or abs(body.area() * layout.dbu ** 2 / (width * length) - 1) > 0.01:
+        raise RuntimeError("rppd w=%g l=%g b=%d is broken" % (width, length, bends))
+    return cell
+
+
+bus_ends = {bit: [SPINE_X[bit]] for bit in BUS_Y}
+x = RESISTOR_X
+vbp_pads = []
+for bit in (3, 2, 1, 0):
+    cell = resistor(*RESISTORS[bit])
+    box = cell.dbbox()
+    transform = pya.DTrans(2, False, pya.DVector(x + box.right, RESISTOR_Y + box.top))
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    pads = sorted((transform * pad.to_dtype(layout.dbu)).bbox()
+                  for pad in pya.Region(cell.begin_shapes_rec(layer["metal1"])).merged().each())
+    first, second = pads[0].center(), pads[-1].center()
+    stack(top, first.x, first.y, 1, 2)
+    rect(top, "metal2", first.x - 0.15, first.y - 0.15, first.x + 0.15, VBP_BAR + 0.2)
+    vbp_pads.append(first.x)
+    stack(top, second.x, second.y, 1, 3)
+    rect(top, "metal3", second.x - 0.15, second.y - 0.15, second.x + 0.15, BUS_Y[bit] + 0.15)
+    rect(top, "via3", second.x - 0.095, BUS_Y[bit] - 0.095, second.x + 0.095, BUS_Y[bit] + 0.095)
+    bus_ends[bit].append(second.x)
+    x += box.width() + 2.0
+VBP_X = RESISTOR_X + 0.2
+rect(top, "metal2", VBP_X - 0.3, VBP_BAR - 0.2, max(vbp_pads) + 0.15, VBP_BAR + 0.2)
+stack(top, VBP_X, VBP_BAR, 2, 3)
+rect(top, "metal3", VBP_X - 0.3, VBP_BAR - 0.3, VBP_X + 0.3, VBP_BAR + 0.3)
+
+# coupling capacitors in a row above the array, bottom plates on the gates
+# Each bottom plate drops on metal5 to its bit's bus, right of the spines.
+x = 0.0
+for bit in (3, 2, 1, 0):
+    size = CAPACITORS[bit]
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % size, "l": "%gu" % size})
+    if abs(pya.Region(cell.begin_shapes_rec(layer["mim"])).area() * layout.dbu ** 2 - size * size) > 0.01:
+        raise RuntimeError("cmim %g is broken" % size)
+    place(top, cell, x, CAP_Y)
+    drop = x + size - 1.0 if bit == 3 else max(x + 1.0, SPINE_X[0] + 1.5)
+    rect(top, "metal5", drop - 0.3, BUS_Y[bit] - 0.3, drop + 0.3, CAP_Y)
+    rect(top, "via4", drop - 0.095, BUS_Y[bit] - 0.095, drop + 0.095, BUS_Y[bit] + 0.095)
+    bus_ends[bit].append(drop)
+    x += size + 2.4
+caps_right = x - 2.4
+
+# spines and buses
+for bit, spine in SPINE_X.items():
+    rect(top, "metal4", spine - 0.2, GATE_TRACK[bit] - 0.2, spine + 0.2, BUS_Y[bit] + 0.2)
+    rect(top, "metal4", min(bus_ends[bit]) - 0.2, BUS_Y[bit] - 0.2, max(bus_ends[bit]) + 0.2, BUS_Y[bit] + 0.2)
+
+# top plates joined on topmetal1, down to the input trunk through a metal5 island
+IN_X_TOP = 19.0
+in_y = (IN_TRUNK[0] + IN_TRUNK[1]) / 2
+rect(top, "topmetal1", 0.5, CAP_Y + 0.5, caps_right - 0.5, CAP_Y + 2.5)
+rect(top, "topmetal1", IN_X_TOP - 1.0, in_y - 1.0, IN_X_TOP + 1.0, CAP_Y + 2.5)
+rect(top, "topvia1", IN_X_TOP - 0.21, in_y - 0.21, IN_X_TOP + 0.21, in_y + 0.21)
+rect(top, "metal5", IN_X_TOP - 0.8, in_y - 0.8, IN_X_TOP + 0.8, in_y + 0.8)
+vias(top, "via4", IN_X_TOP - 0.8, IN_TRUNK[0], IN_X_TOP + 0.8, IN_TRUNK[1])
+
 # port labels on metal, in the top cell
 
 label(top, "in", "metal4", 1.0, IN_TRUNK[0], 3.0, IN_TRUNK[1])
@@ -194,5 +292,10 @@ for bit in range(4):
     label(top, "pga%d" % bit, "metal3", x - 0.15, ARRAY_HEIGHT - 1.5, x + 0.15, ARRAY_HEIGHT - 0.5)
 label(top, "vss", "metal3", VSS_STRAP[0], ARRAY_HEIGHT - 1.5, VSS_STRAP[1], ARRAY_HEIGHT - 0.5)
 label(top, "vdd", "metal3", VDD_STRAP[0], ARRAY_HEIGHT - 1.5, VDD_STRAP[1], ARRAY_HEIGHT - 0.5)
+label(top, "vbp", "metal3", VBP_X - 0.3, VBP_BAR - 0.3, VBP_X + 0.3, VBP_BAR + 0.3)
+
+# vbn reaches no device here; its pin stays in the port list with a pad of its own
+rect(top, "metal3", VBP_X - 0.3, VBP_BAR + 1.2, VBP_X + 0.3, VBP_BAR + 1.8)
+label(top, "vbn", "metal3", VBP_X - 0.3, VBP_BAR + 1.2, VBP_X + 0.3, VBP_BAR + 1.8)
 
 write(top, OUTPUT)

@@ -1,12 +1,14 @@
 * sawlm_pga: 4-bit inverter output driver
 
 * one unit of 15
-* The PMOS is 40% wider than a balanced unit. Its extra gm at the top levels pre-distorts
-* against the VCSEL's compression, which the alpha and beta codes then only trim.
-.subckt sawlm_pga_unit in out on on_n vdd vss
-xn out in sn vss sg13_lv_nmos w=7u l=0.13u ng=2 ; code 15 gives 5.9 mApp at ss_hot
-xp out in sp vdd sg13_lv_pmos w=20u l=0.13u ng=5
-xsn sn on vss vss sg13_lv_nmos w=17.5u l=0.13u ng=5 ; 2.5x the unit, about 15% gm loss
+* The NMOS gate sits on in, so it runs at the density of PDBUF's load NMOS. The PMOS gate is
+* coupled from in and biased from vbp. The PMOS carries about 1.6 times the NMOS current, and
+* its extra gm at the top levels pre-distorts against the VCSEL's compression, which the
+* alpha and beta codes then only trim. CMFB sources the difference less.
+.subckt sawlm_pga_unit in out gate on on_n vdd vss
+xn out in sn vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 6.7 mApp at ss_hot, 450 fF at in as before
+xp out gate sp vdd sg13_lv_pmos w=20u l=0.13u ng=5
+xsn sn on vss vss sg13_lv_nmos w=15u l=0.13u ng=5 ; 2.5x the unit, about 15% gm loss
 xsp sp on_n vdd vdd sg13_lv_pmos w=50u l=0.13u ng=10
 .ends sawlm_pga_unit
 
@@ -22,27 +24,41 @@ xbp2 pga2_n pga2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbn3 pga3_n pga3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbp3 pga3_n pga3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* PMOS gate coupling, one capacitor and one resistor for each code bit
+* The bottom plates sit on the gates, which keeps their substrate capacitance off in.
+* Each R C is about 100 ns at tt (121 ns with wcs passives). The long resistors of the low bits
+* load their gates with their own body capacitance, so bits 0 and 1 get more than their share
+* of capacitor, which keeps every gate at 0.91 to 0.93 of the swing at in over the corners.
+xc0 in gate0 cap_cmim w=18.25u l=18.25u ; 0.5 pF
+xr0 vbp gate0 vss rppd w=0.5u l=367u ; 189 kohm
+xc1 in gate1 cap_cmim w=21.6u l=21.6u ; 0.7 pF
+xr1 vbp gate1 vss rppd w=0.5u l=256u ; 132 kohm
+xc2 in gate2 cap_cmim w=28.3u l=28.3u ; 1.2 pF
+xr2 vbp gate2 vss rppd w=0.5u l=147u ; 76 kohm
+xc3 in gate3 cap_cmim w=39.15u l=39.15u ; 2.3 pF
+xr3 vbp gate3 vss rppd w=0.5u l=77u ; 39 kohm
+
 * bit 0
-xu0 in out pga0 pga0_n vdd vss sawlm_pga_unit
+xu0 in out gate0 pga0 pga0_n vdd vss sawlm_pga_unit
 
 * bit 1
-xu1 in out pga1 pga1_n vdd vss sawlm_pga_unit
-xu2 in out pga1 pga1_n vdd vss sawlm_pga_unit
+xu1 in out gate1 pga1 pga1_n vdd vss sawlm_pga_unit
+xu2 in out gate1 pga1 pga1_n vdd vss sawlm_pga_unit
 
 * bit 2
-xu3 in out pga2 pga2_n vdd vss sawlm_pga_unit
-xu4 in out pga2 pga2_n vdd vss sawlm_pga_unit
-xu5 in out pga2 pga2_n vdd vss sawlm_pga_unit
-xu6 in out pga2 pga2_n vdd vss sawlm_pga_unit
+xu3 in out gate2 pga2 pga2_n vdd vss sawlm_pga_unit
+xu4 in out gate2 pga2 pga2_n vdd vss sawlm_pga_unit
+xu5 in out gate2 pga2 pga2_n vdd vss sawlm_pga_unit
+xu6 in out gate2 pga2 pga2_n vdd vss sawlm_pga_unit
 
 * bit 3
-xu7 in out pga3 pga3_n vdd vss sawlm_pga_unit
-xu8 in out pga3 pga3_n vdd vss sawlm_pga_unit
-xu9 in out pga3 pga3_n vdd vss sawlm_pga_unit
-xu10 in out pga3 pga3_n vdd vss sawlm_pga_unit
-xu11 in out pga3 pga3_n vdd vss sawlm_pga_unit
-xu12 in out pga3 pga3_n vdd vss sawlm_pga_unit
-xu13 in out pga3 pga3_n vdd vss sawlm_pga_unit
-xu14 in out pga3 pga3_n vdd vss sawlm_pga_unit
+xu7 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
+xu8 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
+xu9 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
+xu10 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
+xu11 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
+xu12 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
+xu13 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
+xu14 in out gate3 pga3 pga3_n vdd vss sawlm_pga_unit
 
 .ends sawlm_pga
