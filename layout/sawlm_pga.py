@@ -51,12 +51,13 @@ VDD_STRAP = (42.4, 43.6)
 GATE_TRACK = {3: 4.75, 2: 5.3, 1: 5.85, 0: 6.4}
 SPINE_X = {3: 44.6, 2: 45.4, 1: 46.2, 0: 47.0}
 BUS_Y = {0: 54.2, 1: 55.0, 2: 55.8, 3: 56.6}
+IN_RISER_X = 48.0
 
 # coupling capacitors (side) and bias resistors (width, length, bends), as in the schematic
 # A bent rppd takes the length of one stripe, while extraction counts the whole path through
 # each bend as well, so we draw the stripes that shorter. Odd bends keep both ends together.
-CAPACITORS = {3: 39.15, 2: 28.3, 1: 21.6, 0: 18.25}
-RESISTORS = {3: (0.5, 77.0, 1), 2: (0.5, 147.0, 3), 1: (0.5, 256.0, 7), 0: (0.5, 367.0, 9)}
+CAPACITORS = {3: 34.83, 2: 26.08, 1: 20.49, 0: 17.7}
+RESISTORS = {3: (0.5, 98.0, 3), 2: (0.5, 175.0, 5), 1: (0.5, 283.0, 7), 0: (0.5, 379.0, 9)}
 BEND_SPACE = 1.0
 RESISTOR_X = 48.5
 RESISTOR_Y = 1.0
@@ -158,6 +159,7 @@ rect(inverter, "metal1", 0.555, 4.25, 0.765, 4.75)
 
 # rows: taps, rails, well, then the units and the code tracks
 top = layout.create_cell("sawlm_pga")
+lowest = {}
 for row in range(4):
     y = row * UNIT_HEIGHT
     tap_rail(top, "ptap", LEFT, ARRAY_WIDTH, y, metal_right=VSS_STRAP[1])
@@ -186,10 +188,16 @@ for row in range(4):
         vias(top, "via3", x + ON_N_X - 0.15, y + on_n - 0.15, x + ON_N_X + 0.15, y + on_n + 0.15, margin=0.055)
         stack(top, x + GATE_X, y + GATE_TRACK[bit], 2, 5)
 
-    # gate tracks, each ending on its spine
+    # gate tracks, from the row's first unit of each bit to its spine
+    # Each track loads its gate and through the coupling also in, so none runs where it is not used.
+    codes = ARRAY[3 - row]
     for bit, track in GATE_TRACK.items():
-        rect(top, "metal5", 0.0, y + track - 0.15, SPINE_X[bit] + 0.2, y + track + 0.15)
+        if str(bit) not in codes:
+            continue
+        first = codes.index(str(bit)) * UNIT_WIDTH + GATE_X - 0.3
+        rect(top, "metal5", first, y + track - 0.15, SPINE_X[bit] + 0.2, y + track + 0.15)
         rect(top, "via4", SPINE_X[bit] - 0.095, y + track - 0.095, SPINE_X[bit] + 0.095, y + track + 0.095)
+        lowest[bit] = min(lowest.get(bit, y + track), y + track)
 
     # this row's code bit inverter, from pgaN to pgaN_n
     place(top, inverter, INVERTER_X, y)
@@ -207,8 +215,10 @@ for net, x in LINE_X.items():
 rect(top, "metal3", VSS_STRAP[0], 0.0, VSS_STRAP[1], ARRAY_HEIGHT)
 rect(top, "metal3", VDD_STRAP[0], 0.0, VDD_STRAP[1], ARRAY_HEIGHT)
 
-# input and output trunks across the middle of the array, one via column per unit column
-IN_TRUNK = (2 * UNIT_HEIGHT - 2.85, 2 * UNIT_HEIGHT - 1.65)
+# input and output trunks across the array, one via column per unit column
+# The input trunk keeps a row from the output trunk and clear of the code tracks, because
+# whatever couples to in loads PDBUF, and out couples with the PGA's gain on top.
+IN_TRUNK = (3 * UNIT_HEIGHT - 2.4, 3 * UNIT_HEIGHT - 1.2)
 OUT_TRUNK = (2 * UNIT_HEIGHT - 1.15, 2 * UNIT_HEIGHT + 0.95)
 rect(top, "metal4", 0.0, IN_TRUNK[0], ARRAY_WIDTH, IN_TRUNK[1])
 rect(top, "metal4", 0.0, OUT_TRUNK[0], ARRAY_WIDTH, OUT_TRUNK[1])
@@ -262,7 +272,7 @@ for bit in (3, 2, 1, 0):
     if abs(pya.Region(cell.begin_shapes_rec(layer["mim"])).area() * layout.dbu ** 2 - size * size) > 0.01:
         raise RuntimeError("cmim %g is broken" % size)
     place(top, cell, x, CAP_Y)
-    drop = x + size - 1.0 if bit == 3 else max(x + 1.0, SPINE_X[0] + 1.5)
+    drop = x + size - 1.0 if bit == 3 else max(x + 1.0, IN_RISER_X + 1.6)
     rect(top, "metal5", drop - 0.3, BUS_Y[bit] - 0.3, drop + 0.3, CAP_Y)
     rect(top, "via4", drop - 0.095, BUS_Y[bit] - 0.095, drop + 0.095, BUS_Y[bit] + 0.095)
     bus_ends[bit].append(drop)
@@ -271,17 +281,20 @@ caps_right = x - 2.4
 
 # spines and buses
 for bit, spine in SPINE_X.items():
-    rect(top, "metal4", spine - 0.2, GATE_TRACK[bit] - 0.2, spine + 0.2, BUS_Y[bit] + 0.2)
+    rect(top, "metal4", spine - 0.2, lowest[bit] - 0.2, spine + 0.2, BUS_Y[bit] + 0.2)
     rect(top, "metal4", min(bus_ends[bit]) - 0.2, BUS_Y[bit] - 0.2, max(bus_ends[bit]) + 0.2, BUS_Y[bit] + 0.2)
 
-# top plates joined on topmetal1, down to the input trunk through a metal5 island
-IN_X_TOP = 19.0
+# top plates joined on topmetal1, and down to the input trunk on metal5 right of the spines
+# The metal5 run stays off the array, whose wiring would otherwise load in.
 in_y = (IN_TRUNK[0] + IN_TRUNK[1]) / 2
+island = (IN_RISER_X, BUS_Y[3] - 0.3)
+rect(top, "metal5", ARRAY_WIDTH - 2.0, IN_TRUNK[0], IN_RISER_X + 0.3, IN_TRUNK[1])
+vias(top, "via4", ARRAY_WIDTH - 2.0, IN_TRUNK[0], ARRAY_WIDTH - 0.2, IN_TRUNK[1])
+rect(top, "metal5", IN_RISER_X - 0.3, IN_TRUNK[0], IN_RISER_X + 0.3, island[1])
+rect(top, "metal5", island[0] - 0.8, island[1] - 0.8, island[0] + 0.8, island[1] + 0.8)
+rect(top, "topvia1", island[0] - 0.21, island[1] - 0.21, island[0] + 0.21, island[1] + 0.21)
+rect(top, "topmetal1", island[0] - 1.0, island[1] - 1.0, island[0] + 1.0, CAP_Y + 2.5)
 rect(top, "topmetal1", 0.5, CAP_Y + 0.5, caps_right - 0.5, CAP_Y + 2.5)
-rect(top, "topmetal1", IN_X_TOP - 1.0, in_y - 1.0, IN_X_TOP + 1.0, CAP_Y + 2.5)
-rect(top, "topvia1", IN_X_TOP - 0.21, in_y - 0.21, IN_X_TOP + 0.21, in_y + 0.21)
-rect(top, "metal5", IN_X_TOP - 0.8, in_y - 0.8, IN_X_TOP + 0.8, in_y + 0.8)
-vias(top, "via4", IN_X_TOP - 0.8, IN_TRUNK[0], IN_X_TOP + 0.8, IN_TRUNK[1])
 
 # port labels on metal, in the top cell
 

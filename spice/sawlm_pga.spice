@@ -6,7 +6,7 @@
 * its extra gm at the top levels pre-distorts against the VCSEL's compression, which the
 * alpha and beta codes then only trim. CMFB sources the difference less.
 .subckt sawlm_pga_unit in out gate on on_n vdd vss
-xn out in sn vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 6.7 mApp at ss_hot, 450 fF at in as before
+xn out in sn vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 6.7 mApp at ss_hot with 270 mVpp at in
 xp out gate sp vdd sg13_lv_pmos w=20u l=0.13u ng=5
 xsn sn on vss vss sg13_lv_nmos w=15u l=0.13u ng=5 ; 2.5x the unit, about 15% gm loss
 xsp sp on_n vdd vdd sg13_lv_pmos w=50u l=0.13u ng=10
@@ -25,18 +25,19 @@ xbn3 pga3_n pga3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbp3 pga3_n pga3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * PMOS gate coupling, one capacitor and one resistor for each code bit
-* The bottom plates sit on the gates, which keeps their substrate capacitance off in.
-* Each R C is about 100 ns at tt (121 ns with wcs passives). The long resistors of the low bits
-* load their gates with their own body capacitance, so bits 0 and 1 get more than their share
-* of capacitor, which keeps every gate at 0.91 to 0.93 of the swing at in over the corners.
-xc0 in gate0 cap_cmim w=18.25u l=18.25u ; 0.5 pF
-xr0 vbp gate0 vss rppd w=0.5u l=367u ; 189 kohm
-xc1 in gate1 cap_cmim w=21.6u l=21.6u ; 0.7 pF
-xr1 vbp gate1 vss rppd w=0.5u l=256u ; 132 kohm
-xc2 in gate2 cap_cmim w=28.3u l=28.3u ; 1.2 pF
-xr2 vbp gate2 vss rppd w=0.5u l=147u ; 76 kohm
-xc3 in gate3 cap_cmim w=39.15u l=39.15u ; 2.3 pF
-xr3 vbp gate3 vss rppd w=0.5u l=77u ; 39 kohm
+* The bottom plates sit on the gates, which keeps their substrate capacitance off in. Each
+* gate's R C, with the gate and wiring counted, is about 100 ns at tt and 120 ns with wcs
+* passives. The long resistors of the low bits load their gates with their own body
+* capacitance, so bits 0 and 1 get more than their share of capacitor, which keeps every
+* gate at 0.90 to 0.92 of the swing at in at ff_cold.
+xc0 in gate0 cap_cmim w=17.7u l=17.7u ; 0.47 pF
+xr0 vbp gate0 vss rppd w=0.5u l=379u ; 195 kohm
+xc1 in gate1 cap_cmim w=20.49u l=20.49u ; 0.63 pF
+xr1 vbp gate1 vss rppd w=0.5u l=283u ; 145 kohm
+xc2 in gate2 cap_cmim w=26.08u l=26.08u ; 1.02 pF
+xr2 vbp gate2 vss rppd w=0.5u l=175u ; 90 kohm
+xc3 in gate3 cap_cmim w=34.83u l=34.83u ; 1.82 pF
+xr3 vbp gate3 vss rppd w=0.5u l=98u ; 50 kohm
 
 * bit 0
 xu0 in out gate0 pga0 pga0_n vdd vss sawlm_pga_unit
