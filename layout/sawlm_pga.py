@@ -45,9 +45,9 @@ ARRAY_HEIGHT = 4 * UNIT_HEIGHT
 VSS_STRAP = (40.6, 41.8)
 VDD_STRAP = (42.4, 43.6)
 
-# PMOS gate nets: a metal5 track of each bit in every row, and a metal4 spine of each bit right
-# of the straps up to a metal4 track above the array
-# Spines further right end lower, so that no spine crosses another bit's track.
+# PMOS gate nets: a metal5 track in each row that holds the bit, and a metal4 spine of each bit
+# right of the straps up to a metal4 bus above the array
+# Spines further right end lower, so that no spine crosses another bit's bus.
 GATE_TRACK = {3: 4.75, 2: 5.3, 1: 5.85, 0: 6.4}
 SPINE_X = {3: 44.6, 2: 45.4, 1: 46.2, 0: 47.0}
 BUS_Y = {0: 54.2, 1: 55.0, 2: 55.8, 3: 56.6}
