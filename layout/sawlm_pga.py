@@ -128,18 +128,26 @@ stack(unit, ON_N_X, bars["on_n"], 1, 3)
 stack(unit, GATE_X, bars["gate"], 1, 2)
 rect(unit, "metal2", GATE_X - 0.15, min(GATE_TRACK.values()) - 0.3, GATE_X + 0.15, max(GATE_TRACK.values()) + 0.3)
 
-# dummy: every stripe and gate of each type tied to its rail through one metal2 plate
+# dummy: PMOS stripes and gates tied to vdd through one metal2 plate, NMOS drains on out
+# The dummy's two NMOS clamp out at power-up, when the cathode supply pulls it below vss. Their
+# gates and sources sit on vss through the left joiner, beside the out strap.
 dummy = layout.create_cell("sawlm_pga_dummy")
 bars = unit_devices(dummy)
-tap_stripes(dummy, switch_n, SWITCH_X, range(6), 1.7, 4.1)
-tap_stripes(dummy, signal_n, SIGNAL_X, range(3), 1.7, 4.1)
-tap_stripes(dummy, switch_p, SWITCH_X, range(11), 7.0, 11.4)
-tap_stripes(dummy, signal_p, SIGNAL_X, range(6), 7.0, 10.4)
+tap_stripes(dummy, switch_n, SWITCH_X, (0, 2, 4), 1.7, 2.5)
+tap_stripes(dummy, signal_n, SIGNAL_X, (0, 2), 1.7, 2.5)
+rect(dummy, "metal2", 0.55, 0.1, 7.92, 2.5)
+tap_stripes(dummy, switch_n, SWITCH_X, (1, 3, 5), 3.3, 4.1)
+tap_stripes(dummy, signal_n, SIGNAL_X, (1,), 3.3, 4.1)
+rect(dummy, "metal2", 1.1, 3.3, 9.55, 4.1)
+vias(dummy, "via2", OUT_X - 0.2, 3.3, OUT_X + 0.2, 4.1)
 for x1, x2 in ((SWITCH_X + 0.34, SWITCH_X + 2.5), (SIGNAL_X + 0.34, SIGNAL_X + 0.98)):
     vias(dummy, "via1", x1, bars["on"] - 0.13, x2, bars["on"] + 0.13, margin=0.035)
+rect(dummy, "metal2", 0.55, bars["on"] - 0.18, 8.0, bars["on"] + 0.22)
+rect(dummy, "metal2", 0.55, 0.1, 0.85, bars["on"] + 0.22)
+tap_stripes(dummy, switch_p, SWITCH_X, range(11), 7.0, 11.4)
+tap_stripes(dummy, signal_p, SIGNAL_X, range(6), 7.0, 10.4)
 for x1, x2 in ((SWITCH_X + 0.34, SWITCH_X + 5.06), (SIGNAL_X + 0.34, SIGNAL_X + 2.51)):
     vias(dummy, "via1", x1, bars["on_n"] - 0.13, x2, bars["on_n"] + 0.13, margin=0.035)
-rect(dummy, "metal2", 0.55, 0.1, 8.0, 5.35)
 rect(dummy, "metal2", 0.55, 6.0, 9.7, UNIT_HEIGHT - 0.6)
 rect(dummy, "metal3", IN_X - 0.2, 0.0, IN_X + 0.2, UNIT_HEIGHT)
 rect(dummy, "metal3", OUT_X - 0.2, 0.0, OUT_X + 0.2, UNIT_HEIGHT)

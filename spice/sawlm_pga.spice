@@ -39,6 +39,12 @@ xr2 vbp gate2 vss rppd w=0.5u l=175u ; 90 kohm
 xc3 in gate3 cap_cmim w=34.83u l=34.83u ; 1.82 pF
 xr3 vbp gate3 vss rppd w=0.5u l=98u ; 50 kohm
 
+* clamp of out below vss, in the dummy's place of the array
+* At power-up the cathode supply pulls out below vss through the VCSEL before anything else
+* runs. These two NMOS, the dummy's own, clamp it with their drain junctions and as MOS.
+xclampn out vss vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xclamps out vss vss vss sg13_lv_nmos w=15u l=0.13u ng=5
+
 * bit 0
 xu0 in out gate0 pga0 pga0_n vdd vss sawlm_pga_unit
 
