@@ -1,6 +1,7 @@
 sawlm pga_block: PGA alone, modulation current at pga 15 with quasi-static levels
 .include ../spice/sawlm_bias.spice
 .include ../spice/sawlm_pga.spice
+.param vdd=1.2
 .param ivcsel_mean=6m
 .csparam vsupply={vdd}
 .csparam ivcsel_mean={ivcsel_mean}

@@ -3,8 +3,8 @@
 * one unit of 15
 * The NMOS gate sits on in, so it runs at the density of PDBUF's load NMOS. The PMOS gate is
 * coupled from in and biased from vbp. The PMOS carries about 1.6 times the NMOS current, and
-* its extra gm at the top levels pre-distorts against the VCSEL's compression, which the
-* alpha and beta codes then only trim. CMFB sources the difference less.
+* CMFB sources that much less of the VCSEL's mean current. Its extra gm at the top levels
+* pre-distorts against the VCSEL's compression, which the alpha and beta codes then only trim.
 .subckt sawlm_pga_unit in out gate on on_n vdd vss
 xn out in sn vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 6.7 mApp at ss_hot with 270 mVpp at in
 xp out gate sp vdd sg13_lv_pmos w=20u l=0.13u ng=5
@@ -29,7 +29,7 @@ xbp3 pga3_n pga3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * gate's R C, with the gate and wiring counted, is about 100 ns at tt and 120 ns with wcs
 * passives. The long resistors of the low bits load their gates with their own body
 * capacitance, so bits 0 and 1 get more than their share of capacitor, which keeps every
-* gate at 0.90 to 0.92 of the swing at in at ff_cold.
+* gate at 0.90 to 0.92 of the swing at in over the corners.
 xc0 in gate0 cap_cmim w=17.7u l=17.7u ; 0.47 pF
 xr0 vbp gate0 vss rppd w=0.5u l=379u ; 195 kohm
 xc1 in gate1 cap_cmim w=20.49u l=20.49u ; 0.63 pF
