@@ -1,10 +1,13 @@
-# sawlm_pga layout: 15 inverter units and a dummy in a 4 x 4 common-centroid array
+# sawlm_pga layout: 15 inverter units and a dummy in a 4 x 4 common-centroid array, with the
+# PMOS gate couplings of the four code bits beside it
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import (extend_stripes, gate_bar, label, layout, mos, place, rect, stack, tap_rail,
-                 tap_stripes, vias, write)
+from kit import (extend_stripes, gate_bar, label, layer, layout, mos, place, rect, stack,
+                 tap_rail, tap_stripes, vias, write)
 
 OUTPUT = "build/gds/sawlm_pga.gds"
 
@@ -19,6 +22,7 @@ IN_X = 6.3
 OUT_X = 9.3
 ON_X = 1.9
 ON_N_X = 4.6
+GATE_X = 8.0
 
 # code bit of each place, top row first, with d for the dummy
 # One unit cannot sit on the centroid of a 4 x 4 array, so bit 0 and the dummy share the
@@ -41,9 +45,28 @@ ARRAY_HEIGHT = 4 * UNIT_HEIGHT
 VSS_STRAP = (40.6, 41.8)
 VDD_STRAP = (42.4, 43.6)
 
+# PMOS gate nets: a metal5 track in each row that holds the bit, and a metal4 spine of each bit
+# right of the straps up to a metal4 bus above the array
+# Spines further right end lower, so that no spine crosses another bit's bus.
+GATE_TRACK = {3: 4.75, 2: 5.3, 1: 5.85, 0: 6.4}
+SPINE_X = {3: 44.6, 2: 45.4, 1: 46.2, 0: 47.0}
+BUS_Y = {0: 54.2, 1: 55.0, 2: 55.8, 3: 56.6}
+IN_RISER_X = 48.0
+
+# coupling capacitors (side) and bias resistors (width, length, bends), as in the schematic
+# A bent rppd takes the length of one stripe, while extraction counts the whole path through
+# each bend as well, so we draw the stripes that shorter. Odd bends keep both ends together.
+CAPACITORS = {3: 34.83, 2: 26.08, 1: 20.49, 0: 17.7}
+RESISTORS = {3: (0.5, 98.0, 3), 2: (0.5, 175.0, 5), 1: (0.5, 283.0, 7), 0: (0.5, 379.0, 9)}
+BEND_SPACE = 1.0
+RESISTOR_X = 48.5
+RESISTOR_Y = 1.0
+CAP_Y = 58.0
+VBP_BAR = 41.0
+
 # unit and inverter devices
-switch_n = mos("nmos", 17.5, 0.13, 5)
-signal_n = mos("nmos", 7.0, 0.13, 2)
+switch_n = mos("nmos", 15.0, 0.13, 5)
+signal_n = mos("nmos", 6.0, 0.13, 2)
 signal_p = mos("pmos", 20.0, 0.13, 5)
 switch_p = mos("pmos", 50.0, 0.13, 10)
 inverter_n = mos("nmos", 0.5, 0.13, 1)
@@ -67,7 +90,7 @@ def unit_devices(cell):
     bars = {
         "on": gate_bar(cell, switch_n, SWITCH_X, top_n),
         "in_n": gate_bar(cell, signal_n, SIGNAL_X, top_n),
-        "in_p": gate_bar(cell, signal_p, SIGNAL_X, PMOS_Y, above=False),
+        "gate": gate_bar(cell, signal_p, SIGNAL_X, PMOS_Y, above=False),
         "on_n": gate_bar(cell, switch_p, SWITCH_X, PMOS_Y, above=False),
     }
     return bars
@@ -90,8 +113,8 @@ tap_stripes(unit, signal_p, SIGNAL_X, (1, 3, 5), 7.2, 8.0)
 rect(unit, "metal2", 7.05, 7.2, 9.55, 8.0)
 
 # input and output columns
-rect(unit, "metal1", 6.0, bars["in_n"] - 0.13, 7.24, bars["in_p"] + 0.13)
-stack(unit, IN_X, 5.7, 1, 3)
+rect(unit, "metal1", 6.0, bars["in_n"] - 0.13, 7.24, bars["in_n"] + 0.72)
+stack(unit, IN_X, bars["in_n"] + 0.42, 1, 3)
 rect(unit, "metal3", IN_X - 0.2, 0.0, IN_X + 0.2, UNIT_HEIGHT)
 vias(unit, "via2", OUT_X - 0.2, 3.3, OUT_X + 0.2, 4.1)
 vias(unit, "via2", OUT_X - 0.2, 7.2, OUT_X + 0.2, 8.0)
@@ -101,18 +124,30 @@ rect(unit, "metal3", OUT_X - 0.2, 0.0, OUT_X + 0.2, UNIT_HEIGHT)
 stack(unit, ON_X, bars["on"], 1, 3)
 stack(unit, ON_N_X, bars["on_n"], 1, 3)
 
-# dummy: every stripe and gate of each type tied to its rail through one metal2 plate
+# PMOS gate, down on metal2 to the gate tracks; the top cell drops its bit's via stack
+stack(unit, GATE_X, bars["gate"], 1, 2)
+rect(unit, "metal2", GATE_X - 0.15, min(GATE_TRACK.values()) - 0.3, GATE_X + 0.15, max(GATE_TRACK.values()) + 0.3)
+
+# dummy: PMOS stripes and gates tied to vdd through one metal2 plate, NMOS drains on out
+# The dummy's two NMOS clamp out at power-up, when the cathode supply pulls it below vss. Their
+# gates and sources sit on vss through the left joiner, beside the out strap.
 dummy = layout.create_cell("sawlm_pga_dummy")
 bars = unit_devices(dummy)
-tap_stripes(dummy, switch_n, SWITCH_X, range(6), 1.7, 4.6)
-tap_stripes(dummy, signal_n, SIGNAL_X, range(3), 1.7, 4.6)
-tap_stripes(dummy, switch_p, SWITCH_X, range(11), 7.0, 11.4)
-tap_stripes(dummy, signal_p, SIGNAL_X, range(6), 7.0, 10.4)
+tap_stripes(dummy, switch_n, SWITCH_X, (0, 2, 4), 1.7, 2.5)
+tap_stripes(dummy, signal_n, SIGNAL_X, (0, 2), 1.7, 2.5)
+rect(dummy, "metal2", 0.55, 0.1, 7.92, 2.5)
+tap_stripes(dummy, switch_n, SWITCH_X, (1, 3, 5), 3.3, 4.1)
+tap_stripes(dummy, signal_n, SIGNAL_X, (1,), 3.3, 4.1)
+rect(dummy, "metal2", 1.1, 3.3, 9.55, 4.1)
+vias(dummy, "via2", OUT_X - 0.2, 3.3, OUT_X + 0.2, 4.1)
 for x1, x2 in ((SWITCH_X + 0.34, SWITCH_X + 2.5), (SIGNAL_X + 0.34, SIGNAL_X + 0.98)):
     vias(dummy, "via1", x1, bars["on"] - 0.13, x2, bars["on"] + 0.13, margin=0.035)
+rect(dummy, "metal2", 0.55, bars["on"] - 0.18, 8.0, bars["on"] + 0.22)
+rect(dummy, "metal2", 0.55, 0.1, 0.85, bars["on"] + 0.22)
+tap_stripes(dummy, switch_p, SWITCH_X, range(11), 7.0, 11.4)
+tap_stripes(dummy, signal_p, SIGNAL_X, range(6), 7.0, 10.4)
 for x1, x2 in ((SWITCH_X + 0.34, SWITCH_X + 5.06), (SIGNAL_X + 0.34, SIGNAL_X + 2.51)):
     vias(dummy, "via1", x1, bars["on_n"] - 0.13, x2, bars["on_n"] + 0.13, margin=0.035)
-rect(dummy, "metal2", 0.55, 0.1, 8.0, 5.35)
 rect(dummy, "metal2", 0.55, 6.0, 9.7, UNIT_HEIGHT - 0.6)
 rect(dummy, "metal3", IN_X - 0.2, 0.0, IN_X + 0.2, UNIT_HEIGHT)
 rect(dummy, "metal3", OUT_X - 0.2, 0.0, OUT_X + 0.2, UNIT_HEIGHT)
@@ -132,6 +167,7 @@ rect(inverter, "metal1", 0.555, 4.25, 0.765, 4.75)
 
 # rows: taps, rails, well, then the units and the code tracks
 top = layout.create_cell("sawlm_pga")
+lowest = {}
 for row in range(4):
     y = row * UNIT_HEIGHT
     tap_rail(top, "ptap", LEFT, ARRAY_WIDTH, y, metal_right=VSS_STRAP[1])
@@ -158,6 +194,18 @@ for row in range(4):
         vias(top, "via3", x + ON_X - 0.15, y + on - 0.15, x + ON_X + 0.15, y + on + 0.15, margin=0.055)
         rect(top, "metal3", x + ON_N_X - 0.15, y + 6.0, x + ON_N_X + 0.15, y + on_n + 0.15)
         vias(top, "via3", x + ON_N_X - 0.15, y + on_n - 0.15, x + ON_N_X + 0.15, y + on_n + 0.15, margin=0.055)
+        stack(top, x + GATE_X, y + GATE_TRACK[bit], 2, 5)
+
+    # gate tracks, from the row's first unit of each bit to its spine
+    # Each track loads its gate and through the coupling also in, so none runs where it is not used.
+    codes = ARRAY[3 - row]
+    for bit, track in GATE_TRACK.items():
+        if str(bit) not in codes:
+            continue
+        first = codes.index(str(bit)) * UNIT_WIDTH + GATE_X - 0.3
+        rect(top, "metal5", first, y + track - 0.15, SPINE_X[bit] + 0.2, y + track + 0.15)
+        rect(top, "via4", SPINE_X[bit] - 0.095, y + track - 0.095, SPINE_X[bit] + 0.095, y + track + 0.095)
+        lowest[bit] = min(lowest.get(bit, y + track), y + track)
 
     # this row's code bit inverter, from pgaN to pgaN_n
     place(top, inverter, INVERTER_X, y)
@@ -175,8 +223,10 @@ for net, x in LINE_X.items():
 rect(top, "metal3", VSS_STRAP[0], 0.0, VSS_STRAP[1], ARRAY_HEIGHT)
 rect(top, "metal3", VDD_STRAP[0], 0.0, VDD_STRAP[1], ARRAY_HEIGHT)
 
-# input and output trunks across the middle of the array, one via column per unit column
-IN_TRUNK = (2 * UNIT_HEIGHT - 2.85, 2 * UNIT_HEIGHT - 1.65)
+# input and output trunks across the array, one via column per unit column
+# The input trunk keeps a row from the output trunk and clear of the code tracks, because
+# whatever couples to in loads PDBUF, and out couples with the PGA's gain on top.
+IN_TRUNK = (3 * UNIT_HEIGHT - 2.4, 3 * UNIT_HEIGHT - 1.2)
 OUT_TRUNK = (2 * UNIT_HEIGHT - 1.15, 2 * UNIT_HEIGHT + 0.95)
 rect(top, "metal4", 0.0, IN_TRUNK[0], ARRAY_WIDTH, IN_TRUNK[1])
 rect(top, "metal4", 0.0, OUT_TRUNK[0], ARRAY_WIDTH, OUT_TRUNK[1])
@@ -184,6 +234,75 @@ for column in range(4):
     x = column * UNIT_WIDTH
     vias(top, "via3", x + IN_X - 0.2, IN_TRUNK[0], x + IN_X + 0.2, IN_TRUNK[1])
     vias(top, "via3", x + OUT_X - 0.2, OUT_TRUNK[0], x + OUT_X + 0.2, OUT_TRUNK[1])
+
+# bias resistors right of the spines, turned so that both ends are on top
+# The first end of each joins the vbp bar, the second rises on metal3 to its bit's bus.
+def resistor(width, length, bends):
+    stripe = round((length - bends * (2 * width + BEND_SPACE)) / (bends + 1), 3)
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % stripe,
+                                                   "b": str(bends), "ps": "%gu" % BEND_SPACE})
+    body = pya.Region(cell.begin_shapes_rec(layer["polyres"])).merged()
+    if body.count() != 1 or abs(body.area() * layout.dbu ** 2 / (width * length) - 1) > 0.01:
+        raise RuntimeError("rppd w=%g l=%g b=%d is broken" % (width, length, bends))
+    return cell
+
+
+bus_ends = {bit: [SPINE_X[bit]] for bit in BUS_Y}
+x = RESISTOR_X
+vbp_pads = []
+for bit in (3, 2, 1, 0):
+    cell = resistor(*RESISTORS[bit])
+    box = cell.dbbox()
+    transform = pya.DTrans(2, False, pya.DVector(x + box.right, RESISTOR_Y + box.top))
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    pads = sorted((transform * pad.to_dtype(layout.dbu)).bbox()
+                  for pad in pya.Region(cell.begin_shapes_rec(layer["metal1"])).merged().each())
+    first, second = pads[0].center(), pads[-1].center()
+    stack(top, first.x, first.y, 1, 2)
+    rect(top, "metal2", first.x - 0.15, first.y - 0.15, first.x + 0.15, VBP_BAR + 0.2)
+    vbp_pads.append(first.x)
+    stack(top, second.x, second.y, 1, 3)
+    rect(top, "metal3", second.x - 0.15, second.y - 0.15, second.x + 0.15, BUS_Y[bit] + 0.15)
+    rect(top, "via3", second.x - 0.095, BUS_Y[bit] - 0.095, second.x + 0.095, BUS_Y[bit] + 0.095)
+    bus_ends[bit].append(second.x)
+    x += box.width() + 2.0
+VBP_X = RESISTOR_X + 0.2
+rect(top, "metal2", VBP_X - 0.3, VBP_BAR - 0.2, max(vbp_pads) + 0.15, VBP_BAR + 0.2)
+stack(top, VBP_X, VBP_BAR, 2, 3)
+rect(top, "metal3", VBP_X - 0.3, VBP_BAR - 0.3, VBP_X + 0.3, VBP_BAR + 0.3)
+
+# coupling capacitors in a row above the array, bottom plates on the gates
+# Each bottom plate drops on metal5 to its bit's bus, right of the spines.
+x = 0.0
+for bit in (3, 2, 1, 0):
+    size = CAPACITORS[bit]
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % size, "l": "%gu" % size})
+    if abs(pya.Region(cell.begin_shapes_rec(layer["mim"])).area() * layout.dbu ** 2 - size * size) > 0.01:
+        raise RuntimeError("cmim %g is broken" % size)
+    place(top, cell, x, CAP_Y)
+    drop = x + size - 1.0 if bit == 3 else max(x + 1.0, IN_RISER_X + 1.6)
+    rect(top, "metal5", drop - 0.3, BUS_Y[bit] - 0.3, drop + 0.3, CAP_Y)
+    rect(top, "via4", drop - 0.095, BUS_Y[bit] - 0.095, drop + 0.095, BUS_Y[bit] + 0.095)
+    bus_ends[bit].append(drop)
+    x += size + 2.4
+caps_right = x - 2.4
+
+# spines and buses
+for bit, spine in SPINE_X.items():
+    rect(top, "metal4", spine - 0.2, lowest[bit] - 0.2, spine + 0.2, BUS_Y[bit] + 0.2)
+    rect(top, "metal4", min(bus_ends[bit]) - 0.2, BUS_Y[bit] - 0.2, max(bus_ends[bit]) + 0.2, BUS_Y[bit] + 0.2)
+
+# top plates joined on topmetal1, and down to the input trunk on metal5 right of the spines
+# The metal5 run stays off the array, whose wiring would otherwise load in.
+in_y = (IN_TRUNK[0] + IN_TRUNK[1]) / 2
+island = (IN_RISER_X, BUS_Y[3] - 0.3)
+rect(top, "metal5", ARRAY_WIDTH - 2.0, IN_TRUNK[0], IN_RISER_X + 0.3, IN_TRUNK[1])
+vias(top, "via4", ARRAY_WIDTH - 2.0, IN_TRUNK[0], ARRAY_WIDTH - 0.2, IN_TRUNK[1])
+rect(top, "metal5", IN_RISER_X - 0.3, IN_TRUNK[0], IN_RISER_X + 0.3, island[1])
+rect(top, "metal5", island[0] - 0.8, island[1] - 0.8, island[0] + 0.8, island[1] + 0.8)
+rect(top, "topvia1", island[0] - 0.21, island[1] - 0.21, island[0] + 0.21, island[1] + 0.21)
+rect(top, "topmetal1", island[0] - 1.0, island[1] - 1.0, island[0] + 1.0, CAP_Y + 2.5)
+rect(top, "topmetal1", 0.5, CAP_Y + 0.5, caps_right - 0.5, CAP_Y + 2.5)
 
 # port labels on metal, in the top cell
 
@@ -194,5 +313,10 @@ for bit in range(4):
     label(top, "pga%d" % bit, "metal3", x - 0.15, ARRAY_HEIGHT - 1.5, x + 0.15, ARRAY_HEIGHT - 0.5)
 label(top, "vss", "metal3", VSS_STRAP[0], ARRAY_HEIGHT - 1.5, VSS_STRAP[1], ARRAY_HEIGHT - 0.5)
 label(top, "vdd", "metal3", VDD_STRAP[0], ARRAY_HEIGHT - 1.5, VDD_STRAP[1], ARRAY_HEIGHT - 0.5)
+label(top, "vbp", "metal3", VBP_X - 0.3, VBP_BAR - 0.3, VBP_X + 0.3, VBP_BAR + 0.3)
+
+# vbn reaches no device here; its pin stays in the port list with a pad of its own
+rect(top, "metal3", VBP_X - 0.3, VBP_BAR + 1.2, VBP_X + 0.3, VBP_BAR + 1.8)
+label(top, "vbn", "metal3", VBP_X - 0.3, VBP_BAR + 1.2, VBP_X + 0.3, VBP_BAR + 1.8)
 
 write(top, OUTPUT)
