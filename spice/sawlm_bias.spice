@@ -2,26 +2,40 @@
 
 .subckt sawlm_bias vbn vbp vdd vss
 
-* constant-gm core, 18 uA at tt
-xmb1 nb nb vss vss sg13_lv_nmos w=40u l=2u ng=8 ; weak inversion, long L against DIBL
+* constant-gm core
+* The pair runs in weak inversion, so its current is n k T ln(4) / (q R).
+xmb1 nb nb vss vss sg13_lv_nmos w=40u l=2u ng=8
 xmb2 pb nb rb vss sg13_lv_nmos w=160u l=2u ng=32 ; K = 4
-xrb rb vss vss rppd w=2u l=19u ; 2.5 kohm sets the pair gm
+xrb rb vss vss rppd w=2u l=19u ; 2.5 kohm
 xmb3 pb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=5
-xmb4 nb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=5 ; 1:1 with xmb3
+xmb4 nb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=5
 
-* start-up: su is held high until the core runs, and kicks pb low
+* start-up
+* su is pulled up whenever the core is off and kicks pb low; xms3 holds su near vss once the
+* core runs. The kick path needs no capacitor, so it works at any ramp.
 xms1 su vss vdd vdd sg13_lv_pmos w=0.5u l=20u ; about 0.5 uA hold-up
 xms2 pb su vss vss sg13_lv_nmos w=0.5u l=2u
 xms3 su nb vss vss sg13_lv_nmos w=5u l=2u ; 1/8 of xmb1, 2 uA against xms1
 
 * NMOS density of the path
-xmo vbn pb vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; 3.2 x xmb3
-xdn vbn vbn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; 15 uA/um
-xcn vbn vss cap_cmim w=20u l=20u ; 0.6 pF
+xmo vbn pb vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ; 2.5 x the core current
+* The model's NMOS density at a given Vgs rises by a fifth from 2 to 4 um fingers, so every
+* NMOS that takes its density from vbn must have 4 um fingers like xdn.
+xdn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ; 18 uA/um at tt
+xcn vbn vss cap_cmim w=20u l=20u
 
 * PMOS density of the path
-xsn vbp vbn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; copy of xdn
-xdp vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ; 7.5 uA/um
-xcp vbp vdd cap_cmim w=20u l=20u ; 0.6 pF
+* xrp is a path PMOS in miniature: its drain sits on an NMOS diode at the path density, so it
+* sees the path's drain voltage. The amplifier moves vbp until that diode matches xdn.
+xrp rep vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; half the density of xdn
+xdr rep rep vss vss sg13_lv_nmos w=4u l=0.13u ; copy of xdn
+
+* error amplifier
+xat tail nb vss vss sg13_lv_nmos w=80u l=2u ng=16 ; twice the core current
+xa1 mir rep tail vss sg13_lv_nmos w=32u l=1u ng=8 ; weak inversion
+xa2 vbp vbn tail vss sg13_lv_nmos w=32u l=1u ng=8
+xa3 mir mir vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xa4 vbp mir vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xcp vbp vdd cap_cmim w=30u l=30u ; dominant pole of the servo
 
 .ends sawlm_bias

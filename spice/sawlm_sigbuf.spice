@@ -2,15 +2,23 @@
 
 .subckt sawlm_sigbuf in out vbn vbp vdd vss
 
-* driver
-xdn out in vss vss sg13_lv_nmos w=58.5u l=0.13u ng=15 ; gain about 1.1 into the load
-xdp out in vdd vdd sg13_lv_pmos w=117u l=0.13u ng=15 ; same 2:1 ratio as the termination
+* driver, both gates coupled from in
+* Each gate sits at its reference through an R C of about 100 ns, so the driver runs at the
+* path density wherever the termination puts in.
+xdn out gn vss vss sg13_lv_nmos w=72u l=0.13u ng=18 ; 1.5 times the load, for a gain of 1.2 after the couplings
+xdp out gp vdd vdd sg13_lv_pmos w=144u l=0.13u ng=36
+xcn in gn cap_cmim w=30u l=30u ; 1.35 pF, 8 times the gate with its Miller part at ff_cold
+xrn vbn gn vss rppd w=0.5u l=133u ; 67 kohm
+xcp in gp cap_cmim w=40u l=40u ; 2.45 pF
+xrp vbp gp vss rppd w=0.5u l=77u ; 38 kohm
 
-* diode load, its gate fed through a resistor
-* The gate resistor and the load's own gate capacitance put a zero near the stage pole, which
-* keeps the whole path above 2.8 GHz at ss_cold. There is no current in it, so DC is unchanged.
-xln out gate vss vss sg13_lv_nmos w=52u l=0.13u ng=10 ; 30% over the first cut, which lifts its pole over the drawn PDBUF's input
-xlp out gate vdd vdd sg13_lv_pmos w=104u l=0.13u ng=10
-xrg out gate vss rppd w=1.3u l=0.6u ; about 185 ohm, the first cut's zero at 1.3 times the gate
+* load
+* The gate resistor and the load's own gate capacitance put a zero near the stage pole. The
+* load PMOS takes its signal after the resistor too, and its DC from vbp.
+xln out gate vss vss sg13_lv_nmos w=48u l=0.13u ng=12
+xlp out gl vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24
+xrg out gate vss rppd w=1.3u l=0.6u ; about 185 ohm
+xcl gate gl cap_cmim w=31u l=31u ; 1.45 pF
+xrl vbp gl vss rppd w=0.5u l=60u ; 30 kohm, half the driver's R C, because the load's own feedback doubles it
 
 .ends sawlm_sigbuf

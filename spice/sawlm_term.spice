@@ -10,26 +10,49 @@ xbp1 term1_n term1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbn2 term2_n term2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbp2 term2_n term2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* Each part is a diode-connected inverter with a PMOS current source from vbp beside it. The
+* source sets the NMOS current, so the conductance follows the reference; the inverter's PMOS
+* is an eighth of a balanced one, which keeps the spread over the corners within the code range.
+
 * fixed part
-xfn in in vss vss sg13_lv_nmos w=22u l=0.13u ng=11 ; 51 ohm alone at ff_cold, code 0
-xfp in in vdd vdd sg13_lv_pmos w=44u l=0.13u ng=11 ; 2:1 puts the trip point near VDD/2
+xfn in in vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ; 50 ohm alone at ff_cold, code 0
+xfp in in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xfs in vbp vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 ; twice the NMOS, at the path density
 
 * binary slices
-* One slice of 10u/20u is about 200 ohm at tt and 450 ohm at ss_hot, so code 7 reaches 50 ohm
-* at ss_hot and each step stays under 20% of the conductance at tt.
-xs0n in in s0n vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 1 slice
-xs0p in in s0p vdd sg13_lv_pmos w=20u l=0.13u ng=5
-xw0n s0n term0 vss vss sg13_lv_nmos w=30u l=0.13u ng=10 ; 3x the slice, under 10% gm loss
-xw0p s0p term0_n vdd vdd sg13_lv_pmos w=60u l=0.13u ng=10
+* A slice of 12u NMOS is about 1.5 mS at ss_cold, so 50 ohm falls between two codes within 10%
+* at every corner.
+xs0n in in s0n vss sg13_lv_nmos w=12u l=0.13u ng=3 ; 1 slice
+xs0p in in s0p vdd sg13_lv_pmos w=3u l=0.13u
+xs0s in vbp s0p vdd sg13_lv_pmos w=24u l=0.13u ng=6
+xw0n s0n term0 vss vss sg13_lv_nmos w=36u l=0.13u ng=12 ; 3x the slice, under 10% gm loss
+xw0p s0p term0_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; about 20 mV drop at the slice current
 
-xs1n in in s1n vss sg13_lv_nmos w=20u l=0.13u ng=10 ; 2 slices
-xs1p in in s1p vdd sg13_lv_pmos w=40u l=0.13u ng=10
-xw1n s1n term1 vss vss sg13_lv_nmos w=60u l=0.13u ng=20
-xw1p s1p term1_n vdd vdd sg13_lv_pmos w=120u l=0.13u ng=20
+xs1n in in s1n vss sg13_lv_nmos w=24u l=0.13u ng=6 ; 2 slices
+xs1p in in s1p vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xs1s in vbp s1p vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xw1n s1n term1 vss vss sg13_lv_nmos w=72u l=0.13u ng=24
+xw1p s1p term1_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
 
-xs2n in in s2n vss sg13_lv_nmos w=40u l=0.13u ng=20 ; 4 slices
-xs2p in in s2p vdd sg13_lv_pmos w=80u l=0.13u ng=20
-xw2n s2n term2 vss vss sg13_lv_nmos w=120u l=0.13u ng=40
-xw2p s2p term2_n vdd vdd sg13_lv_pmos w=240u l=0.13u ng=40
+xs2n in in s2n vss sg13_lv_nmos w=48u l=0.13u ng=12 ; 4 slices
+xs2p in in s2p vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xs2s in vbp s2p vdd sg13_lv_pmos w=96u l=0.13u ng=24
+xw2n s2n term2 vss vss sg13_lv_nmos w=144u l=0.13u ng=48
+xw2p s2p term2_n vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
+
+* power-up charger
+* The board capacitor must charge to the DC of in within a few hundred ns, which the
+* termination's own current does at about 0.5 V/us. xch pulls in up while its low-passed
+* copy sits more than about 20 mV below vbn and is off in operation: the data's mean over
+* 30 ns stays within a few mV of the DC, which lies at or above vbn.
+xch in chg vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; several mA at in = 0.5 V, ss_cold
+xrs in sense vss rppd w=0.5u l=120u ; 60 kohm
+xcs sense vss cap_cmim w=18u l=18u ; 0.5 pF, 30 ns
+xct tail vbn vss vss sg13_lv_nmos w=2u l=0.13u
+* 2:1 puts the threshold n kT/q ln 2 below vbn, about 20 mV
+xc1 cmir sense tail vss sg13_lv_nmos w=16u l=2u ng=4
+xc2 chg vbn tail vss sg13_lv_nmos w=8u l=2u ng=2
+xc3 cmir cmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xc4 chg cmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 .ends sawlm_term
