@@ -44,15 +44,21 @@ xw2p s2p term2_n vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 * The board capacitor must charge to the DC of in within a few hundred ns, which the
 * termination's own current does at about 0.5 V/us. xch pulls in up while its low-passed
 * copy sits more than about 20 mV below vbn and is off in operation: the data's mean over
-* 30 ns stays within a few mV of the DC, which lies at or above vbn.
+* 15 ns stays within a few mV of the DC, which lies at or above vbn.
 xch in chg vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; several mA at in = 0.5 V, ss_cold
-xrs in sense vss rppd w=0.5u l=120u ; 60 kohm
-xcs sense vss cap_cmim w=18u l=18u ; 0.5 pF, 30 ns
+xrs in sense vss rppd w=0.5u l=60u ; 30 kohm
+xcs sense vss cap_cmim w=13u l=13u ; 0.25 pF, 15 ns with the pair's gate
+
+* comparator, then two inverters for a sharp turn-off
+* 2:1 puts the threshold n kT/q ln 2 below vbn, about 20 mV.
 xct tail vbn vss vss sg13_lv_nmos w=2u l=0.13u
-* 2:1 puts the threshold n kT/q ln 2 below vbn, about 20 mV
-xc1 cmir sense tail vss sg13_lv_nmos w=16u l=2u ng=4
-xc2 chg vbn tail vss sg13_lv_nmos w=8u l=2u ng=2
-xc3 cmir cmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xc4 chg cmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xc1 cmir sense tail vss sg13_lv_nmos w=8u l=1u ng=2
+xc2 cout vbn tail vss sg13_lv_nmos w=4u l=1u
+xc3 cmir cmir vdd vdd sg13_lv_pmos w=4u l=1u
+xc4 cout cmir vdd vdd sg13_lv_pmos w=4u l=1u
+xi1n cout_n cout vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi1p cout_n cout vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi2n chg cout_n vss vss sg13_lv_nmos w=2u l=0.13u
+xi2p chg cout_n vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 .ends sawlm_term
