@@ -45,7 +45,7 @@ xw2p s2p term2_n vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 * termination's own current does at about 0.5 V/us. xch pulls in up while its low-passed
 * copy sits more than about 20 mV below vbn and is off in operation: the data's mean over
 * 15 ns stays within a few mV of the DC, which lies at or above vbn.
-xch in chg vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; several mA at in = 0.5 V, ss_cold
+xch in chg vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; about 6 mA at in = 0.5 V, ss_cold
 xrs in sense vss rppd w=0.5u l=60u ; 30 kohm
 xcs sense vss cap_cmim w=13u l=13u ; 0.25 pF, 15 ns with the pair's gate
 
