@@ -42,23 +42,42 @@ xw2p s2p term2_n vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 
 * power-up charger
 * The board capacitor must charge to the DC of in within a few hundred ns, which the
-* termination's own current does at about 0.5 V/us. xch pulls in up while its low-passed
-* copy sits more than about 20 mV below vbn and is off in operation: the data's mean over
-* 15 ns stays within a few mV of the DC, which lies at or above vbn.
+* termination's own current does at about 0.5 V/us. For about 0.5 us after power-up, xch
+* holds in at the DC of a replica of the fixed part, so that the capacitor charges through the
+* source's 50 ohm alone. After that the charger is off for good, so data never reaches it.
 xch in chg vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; about 6 mA at in = 0.5 V, ss_cold
-xrs in sense vss rppd w=0.5u l=60u ; 30 kohm
-xcs sense vss cap_cmim w=13u l=13u ; 0.25 pF, 15 ns with the pair's gate
 
-* comparator, then two inverters for a sharp turn-off
-* 2:1 puts the threshold n kT/q ln 2 below vbn, about 20 mV.
-xct tail vbn vss vss sg13_lv_nmos w=2u l=0.13u
+* replica of the fixed part, a sixth of it
+xrn rep rep vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 4 um fingers like xfn
+xrp rep rep vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrs rep vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+
+* timer, about 0.6 us
+xrt1 vdd t1 vss rppd w=0.5u l=300u ; 150 kohm
+xrt2 t1 timer vss rppd w=0.5u l=300u
+xct timer vss cap_cmim w=36u l=36u ; 2 pF
+xtn armed timer vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtp armed timer vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* comparator of in against the replica
+* xrsense keeps the pair's gate off in at GHz. The threshold sits a few mV above the DC of in, so
+* the charger holds in there until the timer ends.
+xrsense in sense vss rppd w=0.5u l=40u ; 20 kohm, about 1 ns with the gate
+* The bleeds keep the mirror on, so that it recovers within ns after in has overshot.
+xcb tail vbn vss vss sg13_lv_nmos w=2u l=0.13u
 xc1 cmir sense tail vss sg13_lv_nmos w=8u l=1u ng=2
-xc2 cout vbn tail vss sg13_lv_nmos w=4u l=1u
+xc2 cout rep tail vss sg13_lv_nmos w=8u l=1u ng=2
 xc3 cmir cmir vdd vdd sg13_lv_pmos w=4u l=1u
 xc4 cout cmir vdd vdd sg13_lv_pmos w=4u l=1u
-xi1n cout_n cout vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi1p cout_n cout vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi2n chg cout_n vss vss sg13_lv_nmos w=2u l=0.13u
-xi2p chg cout_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xbl1 cmir vbn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbl2 cout vbn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi1n below cout vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi1p below cout vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* charger on while armed and in below the replica
+xgn1 chg below gx vss sg13_lv_nmos w=4u l=0.13u
+xgn2 gx armed vss vss sg13_lv_nmos w=4u l=0.13u
+xgp1 chg below vdd vdd sg13_lv_pmos w=4u l=0.13u
+xgp2 chg armed vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 .ends sawlm_term
