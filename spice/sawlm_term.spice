@@ -10,35 +10,44 @@ xbp1 term1_n term1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbn2 term2_n term2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbp2 term2_n term2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* Each part is a diode-connected inverter with a PMOS current source from vbp beside it. The
-* source sets the NMOS current, so the conductance follows the reference; the inverter's PMOS
-* is an eighth of a balanced one, which keeps the spread over the corners within the code range.
+* Each part is a diode-connected inverter with a PMOS current source beside it. The sources
+* carry the path density from vbp, so the NMOS current and the conductance follow the
+* reference. The inverter's PMOS is an eighth of a balanced one, which keeps the spread over
+* the corners within the code range.
+
+* source gates
+* The gates are coupled from in and biased from vbp, so in operation each source acts as the
+* PMOS half of a diode-connected inverter and the 1/gm stays linear over the 300 mVpp input.
+* With the sources' gates held at vbp the NMOS alone sets the conductance, and the levels at
+* in spread by a third from the top to the bottom eye.
+xcg in gs cap_cmim w=42u l=42u ; 2.6 pF, 8 times the gates
+xrg vbp gs vss rppd w=0.5u l=68u ; 34 kohm, R C about 100 ns
 
 * fixed part
-xfn in in vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ; 50 ohm alone at ff_cold, code 0
-xfp in in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xfs in vbp vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 ; twice the NMOS, at the path density
+xfn in in vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ; 50 ohm alone at ff_cold, code 0
+xfp in in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xfs in gs vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; twice the NMOS, at the path density
 
 * binary slices
-* A slice of 12u NMOS is about 1.5 mS at ss_cold, so 50 ohm falls between two codes within 10%
+* A slice of 6u NMOS is about 1.7 mS at ss_cold, so 50 ohm falls between two codes within 10%
 * at every corner.
-xs0n in in s0n vss sg13_lv_nmos w=12u l=0.13u ng=3 ; 1 slice
-xs0p in in s0p vdd sg13_lv_pmos w=3u l=0.13u
-xs0s in vbp s0p vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xw0n s0n term0 vss vss sg13_lv_nmos w=36u l=0.13u ng=12 ; 3x the slice, under 10% gm loss
-xw0p s0p term0_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; about 20 mV drop at the slice current
+xs0n in in s0n vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 1 slice
+xs0p in in s0p vdd sg13_lv_pmos w=1.5u l=0.13u
+xs0s in gs s0p vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xw0n s0n term0 vss vss sg13_lv_nmos w=18u l=0.13u ng=6 ; 3x the slice, under 10% gm loss
+xw0p s0p term0_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; about 20 mV drop at the slice current
 
-xs1n in in s1n vss sg13_lv_nmos w=24u l=0.13u ng=6 ; 2 slices
-xs1p in in s1p vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xs1s in vbp s1p vdd sg13_lv_pmos w=48u l=0.13u ng=12
-xw1n s1n term1 vss vss sg13_lv_nmos w=72u l=0.13u ng=24
-xw1p s1p term1_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xs1n in in s1n vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 2 slices
+xs1p in in s1p vdd sg13_lv_pmos w=3u l=0.13u
+xs1s in gs s1p vdd sg13_lv_pmos w=24u l=0.13u ng=6
+xw1n s1n term1 vss vss sg13_lv_nmos w=36u l=0.13u ng=12
+xw1p s1p term1_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
-xs2n in in s2n vss sg13_lv_nmos w=48u l=0.13u ng=12 ; 4 slices
-xs2p in in s2p vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xs2s in vbp s2p vdd sg13_lv_pmos w=96u l=0.13u ng=24
-xw2n s2n term2 vss vss sg13_lv_nmos w=144u l=0.13u ng=48
-xw2p s2p term2_n vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
+xs2n in in s2n vss sg13_lv_nmos w=24u l=0.13u ng=6 ; 4 slices
+xs2p in in s2p vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xs2s in gs s2p vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xw2n s2n term2 vss vss sg13_lv_nmos w=72u l=0.13u ng=24
+xw2p s2p term2_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
 
 * power-up charger
 * The board capacitor must charge to the DC of in within a few hundred ns, which the
@@ -47,7 +56,7 @@ xw2p s2p term2_n vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
 * source's 50 ohm alone. After that the charger is off for good, so data never reaches it.
 xch in chg vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; about 6 mA at in = 0.5 V, ss_cold
 
-* replica of the fixed part, a sixth of it
+* replica of the fixed part, a quarter of it
 xrn rep rep vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 4 um fingers like xfn
 xrp rep rep vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrs rep vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
