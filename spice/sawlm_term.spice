@@ -18,8 +18,8 @@ xbp2 term2_n term2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * source gates
 * The gates are coupled from in and biased from vbp, so in operation each source acts as the
 * PMOS half of a diode-connected inverter and the 1/gm stays linear over the 300 mVpp input.
-* With the sources' gates held at vbp the NMOS alone sets the conductance, and the levels at
-* in spread by a third from the top to the bottom eye.
+* Held at vbp, the NMOS alone set the conductance, and the steps between the static levels
+* at tt spread from 2.2 to 3.8 mA.
 xcg in gs cap_cmim w=42u l=42u ; 2.6 pF, 8 times the gates
 xrg vbp gs vss rppd w=0.5u l=68u ; 34 kohm, R C about 100 ns
 
