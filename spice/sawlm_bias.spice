@@ -37,6 +37,6 @@ xa1 mir rep tail vss sg13_lv_nmos w=32u l=1u ng=8 ; weak inversion
 xa2 vbp vbn tail vss sg13_lv_nmos w=32u l=1u ng=8
 xa3 mir mir vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xa4 vbp mir vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xcp vbp vdd cap_cmim w=30u l=30u ; dominant pole of the servo
+xcp vbp vdd cap_cmim w=15u l=15u ; dominant pole of the servo
 
 .ends sawlm_bias

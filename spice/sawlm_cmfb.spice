@@ -100,6 +100,11 @@ xcg gate vdd cap_cmim w=32u l=32u ; 1.5 pF holds the gate at high frequency, so 
 xmd gate gate vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; 1/600 of xmo, 10 uA at 6 mA
 xmo out gate vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48 ; 11 mA in saturation at 0.54 V, ss_hot; about 155 fF on out
 
+* out clamp
+* With the cathode supply on and vdd still at 0, the VCSEL pulls out below vss. This NMOS, off
+* in operation, holds out above -0.3 V, where the drain junctions on out stay off.
+xclamp out vss vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+
 .ends sawlm_cmfb_split
 
 .subckt sawlm_cmfb out vdd vss

@@ -21,7 +21,7 @@ xbp2 term2_n term2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * Held at vbp, the NMOS alone set the conductance, and the steps between the static levels
 * at tt spread from 2.2 to 3.8 mA.
 xcg in gs cap_cmim w=42u l=42u ; 2.6 pF, 8 times the gates
-xrg vbp gs vss rppd w=0.5u l=68u ; 34 kohm, R C about 100 ns
+xrg vbp gs vss rppd w=0.5u l=34u ; 17 kohm, R C about 50 ns
 
 * fixed part
 xfn in in vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ; 50 ohm alone at ff_cold, code 0
