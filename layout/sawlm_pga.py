@@ -57,7 +57,7 @@ IN_RISER_X = 48.0
 # A bent rppd takes the length of one stripe, while extraction counts the whole path through
 # each bend as well, so we draw the stripes that shorter. Odd bends keep both ends together.
 CAPACITORS = {3: 34.83, 2: 26.08, 1: 20.49, 0: 17.7}
-RESISTORS = {3: (0.5, 98.0, 3), 2: (0.5, 175.0, 5), 1: (0.5, 283.0, 7), 0: (0.5, 379.0, 9)}
+RESISTORS = {3: (0.5, 49.0, 1), 2: (0.5, 87.5, 3), 1: (0.5, 141.5, 3), 0: (0.5, 189.5, 5)}
 BEND_SPACE = 1.0
 RESISTOR_X = 48.5
 RESISTOR_Y = 1.0
