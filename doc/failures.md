@@ -767,3 +767,57 @@ reads 0.966 and 0.990, and the extractor takes whichever is higher by a hair. Th
 kept. rlm_6gbd is therefore good to about 0.03, and model_rlm to about 0.005. The
 PGA surface is fitted within 66 uA over its whole input and output range. The model is fitted at
 one corner only, as the specification asks.
+
+## Headroom corner: stage currents from a reference
+
+When ss_cold moved to 1.08 V, the tree of commit 8257171 read RLM 0.890 (static 0.933) at the
+corner of the code range, 1.23 GHz, bias_error_mv 13.5 and 85 ohm at termination code 7 there.
+Every linear stage now takes its current from sawlm_bias (doc/headroom.md). The attempts below
+are from the first cuts of the blocks, each designed alone, and from scratch integrations of
+them (`signoff sim signoff/sawlm.toml BENCH --corner C --samples 0 --schematic` on a merge of the
+block branches).
+
+### 1. Termination current sources with fixed gates (miss, RLM)
+
+The first termination put a PMOS current source from vbp beside each diode-connected slice, with
+its gate held at vbp. At ss_cold the slices' own PMOS conduct almost nothing, so the 1/gm was the
+NMOS diodes alone, at about 100 mV of overdrive against a 300 mVpp input. The static holds at
+`in` read steps of 76, 103 and 146 mV, and the eye at ss_cold read static RLM 0.44 and PRBS7 RLM
+0.33 at alpha 0. The sources' gates are now coupled from `in` through one MIM, so that above the
+coupling corner each source is the PMOS half of an inverter and the 1/gm stays complementary.
+The same integration then read PRBS7 RLM 0.933 (static 0.970) at ss_cold.
+
+### 2. Board capacitor at power-up (miss, bias_startup)
+
+A current source charges the discharged 2.2 nF at about 0.5 V/us, and a coupled one acts as a
+diode only above its corner, so `in` moved 113 to 141 mV between 1 and 2 us at ss_cold (review
+H6). A comparator-driven charger against vbn stalled 40 mV low (27 mV), and a bang-bang one left
+the capacitor about 50 mV low with data able to trigger it. The charger now holds `in` at the DC
+of a quarter replica of the fixed part for about 0.6 us after power-up and is then off for good,
+so data never reaches it.
+
+### 3. PDBUF load peaking against the PRBS7 record (miss, R3 and model_rlm)
+
+PDBUF's first pass reached 7.0 GHz alone at ss_cold with a 470 ohm load gate resistor and a
+200 ohm resistor in the load's PMOS coupling, which peak about 2 dB at 4 GHz at tt. The eye at
+tt then read static RLM 0.958 against PRBS7 0.937 (outer levels reaching further in the record),
+and the model testbench read rlm_error 0.048. With 190 and 60 ohm the two agreed (0.9606 and
+0.9607) but the path fell to 2.14 GHz at ss_cold. A small-signal stage deck showed SIGBUF at
+4.0 GHz and PDBUF at 4.2 GHz at ss_cold, both short of the 5.6 GHz budget, because PDBUF's
+wider driver loads SIGBUF. SIGBUF is now twice as wide (6.3 GHz there).
+
+### 4. Stacked coupling tails (miss, bias_startup)
+
+With every coupling R C near 100 ns (120 ns with wcs passives) and the vbp servo on a 1.35 pF
+capacitor, the integration read bias_error_mv 10.9, 25.0, 18.3 and 10.3 at tt, ss_cold, ss_hot
+and ff_cold. At ss_cold n2 still moved 25 mV between 1 and 2 us, with the load PMOS gate of
+PDBUF moving 16 mV and vbp 2.8 mV, so the tails were of microsecond scale, not 100 ns. Every
+coupling resistor of SIGBUF, PDBUF and the PGA is now half as long (R C about 50 ns) and the
+servo capacitor a quarter as large. That read 3.7 mV at ss_cold, with the eye at tt and ff_cold
+at 0.965 and 0.957 and a baseline wander of 1.3 to 1.5%.
+
+### 5. out below vss at power-up (miss, out_floor)
+
+With the cathode on and vdd at 0, the VCSEL pulled `out` to -0.317 V at ss_cold, on the tree of
+commit 8257171 as well. A 100 um NMOS clamp with its gate and source on vss (CMFB) holds it at
+-0.295 V; 200 um gave -0.286 V but cost 0.11 GHz at ss_cold, so 100 um was kept.
