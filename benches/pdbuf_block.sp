@@ -1,4 +1,5 @@
 sawlm pdbuf_block: PDBUF alone into the PGA, small-signal bandwidth at mid codes
+.include ../spice/sawlm_bias.spice
 .include ../spice/sawlm_pdbuf.spice
 .include ../spice/sawlm_pga.spice
 .param vdd=1.2
@@ -16,14 +17,17 @@ vbeta0 beta0 0 dc 0
 vsource src 0 dc {vdd/2} ac 1
 rsource src in 65
 
-xdut in n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vdd 0 sawlm_pdbuf
+* the path's own reference for the stage bias
+xbias vbn vbp vdd 0 sawlm_bias
+
+xdut in n2 alpha2 alpha1 alpha0 beta2 beta1 beta0 vbn vbp vdd 0 sawlm_pdbuf
 
 * load: the PGA at code 15 with the top level's 12 fF wire on n2
 * The PGA drives about 50 ohm at out (the VCSEL's junction in parallel with the PGA and
 * CMFB output resistance) and the 150 fF pad, which sets the Miller share of its input
 * capacitance as in the chain.
 xwire n2 0 cparasitic c=12f
-xpga n2 out vdd vdd vdd vdd vdd 0 sawlm_pga
+xpga n2 out vdd vdd vdd vdd vbn vbp vdd 0 sawlm_pga
 xpad out 0 cparasitic c=150f
 rload out mid 50
 vmid mid 0 dc {vdd/2}

@@ -1,74 +1,76 @@
 # Stage bias at the headroom corner
 
-At ss, 1.08 V, -10 C the self-biased inverters of the first design sit with both devices near
+At ss, 1.08 V, -10 C the self-biased inverters of the first design sat with both devices near
 threshold, because Vtn + |Vtp| is about equal to the supply there. A 10/20 um inverter with its
-gate on its drain carries 31 uA, against 237 uA at tt, so the termination reaches only 85 ohm at
-code 7 and the path's bandwidth falls to 1.23 GHz. The devices themselves are fast enough at that
-corner once their current is set by something other than the trip point. We therefore take the
-current of every linear stage from a reference and let the stage find its own DC.
+gate on its drain carries 31 uA, against 237 uA at tt, so the termination reached only 85 ohm at
+code 7 and the path's bandwidth fell to 1.23 GHz. The devices themselves are fast enough at that
+corner once their current is set by something other than the trip point. Every linear stage now
+takes its current from a reference, sawlm_bias, and finds its own DC.
 
-## The route
+## How the stages are biased
 
 Every node of the signal path (`in`, SIGBUF's output n1 and PDBUF's output n2) is held at DC by a
-diode-connected NMOS, and every PMOS of the path is a current source whose gate is biased from a
-reference and coupled to the signal through a MIM capacitor. Each node therefore sits at the
-NMOS gate-source voltage of its own current density (about 0.61 V at ss_cold, 0.55 V at tt and
-0.50 V at ff_cold at 10 uA/um), not at its trip point, and the PMOS gets the rest of the supply
-as drain headroom. The NMOS gates of the next stage are DC-coupled to the node, so they mirror its
-density. Only the PMOS gates are split.
+diode-connected NMOS, and the PMOS of the path are current sources whose gates are biased from
+vbp and coupled to the signal through a MIM capacitor. Each node therefore sits at the NMOS
+gate-source voltage of the reference density (about 0.61 V at ss_cold, 0.57 V at tt and 0.54 V
+at ff_cold), not at a trip point, and the PMOS get the rest of the supply as drain headroom.
 
 | Stage | NMOS | PMOS |
 |---|---|---|
-| Termination (`in`) | diode-connected slices (fixed part and binary code slices), gate on `in` | per slice, a diode-connected PMOS as before and a current source from vbp beside it |
+| Termination (`in`) | diode-connected slices (fixed part and binary code slices) | per slice a small diode-connected PMOS and a current source, the sources' gates coupled from `in` on one node and biased from vbp |
 | SIGBUF driver | gate coupled from `in`, biased from vbn | gate coupled from `in`, biased from vbp |
-| SIGBUF load (n1) | diode-connected, gate fed through the existing rppd for its zero | gate coupled from n1, biased from vbp |
-| PDBUF driver | split gate, replica bias, alpha and beta legs (D10's W range), legs fed from the reference | the same |
-| PDBUF load (n2) | diode-connected, gate through its rppd | gate coupled from n2, biased from vbp |
-| PGA units | gate on n2, density of PDBUF's load NMOS | gate coupled from n2, biased from vbp |
+| SIGBUF load (n1) | diode-connected through its gate resistor | gate coupled from behind that resistor, biased from vbp |
+| PDBUF driver | split gate, replica bias, alpha and beta legs fed from vbp and vbn | the same |
+| PDBUF load (n2) | diode-connected through its gate resistor | gate coupled from n2, biased from vbp |
+| PGA units | gate on n2, at the density of PDBUF's load NMOS | gate coupled from n2 per code bit, biased from vbp |
 
-A stage's gain is the ratio of driver to load conductance. Driver and load keep the same NMOS to
-PMOS width ratio, so the gain below the coupling corner (NMOS only) equals the gain above it, and
-the couplings add no shelf to the response.
+Above the coupling corners each coupled PMOS acts as the PMOS half of an inverter, so the stages
+stay complementary over the signal swing. This matters most in the termination: with the
+sources' gates held at vbp the 1/gm was the NMOS diodes alone, and the levels at `in` came out
+with steps of 76, 103 and 146 mV at ss_cold (design failure notes). The couplings' R C is about
+50 ns (60 ns with wcs passives), short enough that their stacked tails settle within the start-up
+window and far below the PRBS7 pattern's 31.5 MHz repetition.
 
-The termination keeps its self-biased slices, because `in` has to charge the discharged 2.2 nF
-board capacitor at power-up. A current source alone charges it at about 0.24 V/us (review H6),
-while the diode-connected PMOS gives several mA at `in` = 0 and fades as `in` nears its DC. The
-current sources add the current that the slices lack at the slow corners. SIGBUF's driver takes
-both gates from couplings, so the slow tail of `in` does not reach n1.
+The termination keeps its diode-connected slices small, so that the spread over the corners fits
+the 3-bit code, and has a power-up charger. For about 0.6 us after power-up a comparator holds
+`in` at the DC of a quarter replica of the fixed part, so the discharged 2.2 nF board capacitor
+charges through the source's 50 ohm alone. After that the charger is off for good, so data never
+reaches it.
 
-The reference is a new block, sawlm_bias: a constant-gm core (an NMOS beta multiplier with an
-rppd in the source of its wide device, long channels and no stacked diodes, with a start-up kick),
-whose current sets vbn in a diode-connected NMOS of the path's channel length. vbp is servoed so
-that a replica PMOS, with its drain on an NMOS diode of the path's density, carries the same
-current (review H8): a diode-connected PMOS would sit at its own Vsg, while the path's PMOS sit
-at vdd minus the NMOS Vgs, and the current would then spread 1.4 to 1 over the corners on that
-alone. Both outputs are decoupled by MIM capacitors. The gm of each stage then follows one rppd.
+## The reference
 
-The PDBUF drivers keep their split gates and the W range of D10. Their mirror legs now take the
-reference current in place of the blend of a trip-point replica and a resistor current, because
-the trip-point part collapses at the headroom corner.
+sawlm_bias is a constant-gm core, an NMOS beta multiplier (L = 2 um, K = 4) with a 2.5 kohm rppd
+in the source of the wide device and no stacked diodes, since two PMOS Vsg do not fit in 1.08 V
+at ss_cold (review H9). An always-on weak pull-up kicks it at any ramp. Its current sets vbn in a
+diode-connected NMOS of the path's channel length and finger width (4 um fingers, because the
+kit's NMOS density at a given Vgs rises by a fifth from 2 to 4 um fingers). vbp is servoed by a
+five-transistor amplifier so that a replica PMOS with its drain on an NMOS diode of the path's
+density carries the reference current (review H8). A diode-connected replica would sit at its
+own Vsg while the path's PMOS sit at vdd minus the NMOS Vgs, and the current would spread
+1.4 to 1 over the corners on that alone.
 
-No well bias is used.
+| Corner | vbn | vbp | NMOS overdrive of the path | Path current over reference |
+|---|---|---|---|---|
+| tt | 0.570 V | 0.638 V | 131 to 148 mV | 1.04 |
+| ss_cold | 0.612 V | 0.454 V | 111 to 113 mV | 1.01 |
+| ss_hot | 0.595 V | 0.466 V | 132 to 141 mV | 1.05 |
+| ff_cold | 0.541 V | 0.810 V | 141 to 188 mV | 1.04 |
 
-n2 sits at the NMOS Vgs, 70 mV above VDD/2 at ss_cold, so the 450 mVpp at PDBUF's output leaves
-the driver PMOS only about 0.24 V at the top of the swing and compresses the top more than the
-bottom (review H7). That is even order, which alpha trims. A wider PGA with a smaller swing at n2
-is the other way, paid in PDBUF's bandwidth.
+These figures are from scratch operating points of the bias block with one path stage on the
+first cut of the reference, whose servo capacitor was later cut to a quarter for a faster
+start-up. The servo's loop gain there was 23 to 29 dB with 31 to 57 MHz crossover and 65 to
+76 degrees of phase margin.
 
-## Budget at ss_cold
+PDBUF's drivers keep their split gates and the W range of D10 rather than the 100 mV floor of
+the linear stages (review H2). Their mirror legs take the reference current, because the
+trip-point part of the old blend collapses at this corner, so W now follows the reference's
+NMOS overdrive (0.65 to 0.91 of it at code 4) and is not held in volts (P1, listed).
 
-| Quantity | Plan | Route |
-|---|---|---|
-| Node DC | wherever the coupling allows | 0.60 to 0.62 V at 10 uA/um of NMOS, 0.46 to 0.48 V of PMOS Vsd |
-| Linear-stage overdrive | at least 100 mV from a reference | NMOS and PMOS near 100 mV at 10 uA/um and 5 uA/um, set at the corner where the constant-gm current gives the least |
-| Coupling corner | at or below 1.6 MHz | gate R C about 100 ns, 130 ns at most with wcs passives |
-| Termination | 50 ohm within 10% at some code | (gm_n + k gm_p) of the fixed part and the code slices, k the coupling divider (about 0.9) |
-| Supply current | within 45 mW at tt, ff_cold at most 1.5 times tt | the constant-gm current spreads about 1.3 to 1 over the corners |
+No well bias is used (review H5).
 
-## Start-up
+## Headroom at the binding corner
 
-The reference starts from its own kick, like the CMFB bias. The coupled PMOS gates start at 0 V
-with their capacitors discharged, so the PMOS are fully on at first and pull their nodes up; then
-each gate follows vbp through its coupling R C (about 100 ns), and the nodes settle about 0.5 us
-after the supply, within the bias_startup window that starts at 1 us. `in` is pulled up by the
-termination's diode-connected PMOS and then settles with the board tail (about 220 ns).
+n2 sits at the NMOS Vgs, about 60 mV above VDD/2 at ss_cold, so the swing at PDBUF's output
+leaves the driver PMOS less drain headroom at the top than the NMOS has at the bottom, which
+compresses one end more than the other (review H7). That is even order, which alpha trims. The
+eye trim picks alpha 0 at ss_cold, the end of its range, so the centre of alpha is listed.
