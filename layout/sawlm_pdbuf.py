@@ -96,7 +96,7 @@ CAPACITORS = {
 # NMOS gate resistor xrg, all drawn beside the load devices at the drivers' end
 LOAD_CAP = 38.0
 LOAD_SERIES = (5.0, 1.0)
-LOAD_GATE = (1.34, 0.5)
+LOAD_GATE = (1.34, 0.9)
 
 # rows from the bottom, NMOS rows on a vss tap and PMOS rows on a vdd tap
 # Each driver ends its row, next to its coupling capacitor, and the load devices sit beside the

@@ -89,11 +89,11 @@ xdpa2s sdpa2 alpha2 vdd vdd sg13_lv_pmos w=230.4u l=0.13u ng=48
 * The NMOS is diode-connected, and its gate resistor puts a zero near the stage pole. The PMOS
 * is a current source from vbp with its gate coupled from out, so out sits near the NMOS Vgs
 * of vbn's density and the PGA's NMOS mirror it. The series resistor in the coupling does for
-* the PMOS what xrg does for the NMOS. Both are kept small. Larger values buy bandwidth at
+* the PMOS what xrg does for the NMOS. Both are kept moderate. Larger values buy bandwidth at
 * ss_cold, but the outer levels then overshoot in a PRBS record and its RLM falls below the
-* static one.
+* static one, most at ff_cold.
 xln out gate vss vss sg13_lv_nmos w=97.5u l=0.13u ng=15 ; wide for the ss_cold pole, gain 0.7 at mid codes
-xrg out gate vss rppd w=1.34u l=0.5u ; 150 ohm
+xrg out gate vss rppd w=1.34u l=0.9u ; about 230 ohm
 xlp out lgate vdd vdd sg13_lv_pmos w=195u l=0.13u ng=30 ; twice the NMOS, as vbp's density is half
 xlres vbp lgate vss rppd w=0.5u l=37.2u ; 18.5 kohm, gate R C about 48 ns at tt
 xlcap out lcap cap_cmim w=38u l=38u ; 2.16 pF, bottom plate on the gate side to keep it off out
