@@ -327,7 +327,9 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - A large-signal pull-up at `in` that is idle at its DC point.
      - startup bench at ss_cold and ff_cold with the board capacitor discharged (bias_error_mv
        covers `in` and n1); the ss 1.20 V -10 C crossing.
-     - STATUS_H6
+     - fixed: a charger holds `in` at the DC of a replica of the termination's fixed part for about
+       0.6 us after power-up, then turns off for good; bias_error_mv 2.5 mV at ss_cold and at
+       most 6.3 mV over the corners (drawn core, one-off run on the tree of commit bfc48b8)
    * - H7
      - n2 sits at the NMOS Vgs, 0.611 V at ss_cold, so 450 mVpp at n2 leaves the driver PMOS
        0.244 V of Vsd at the top of the swing, where it loses 26% of its current against 15% for
@@ -336,7 +338,9 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - Hold n2 nearer VDD/2, or cut the swing at n2 with a wider PGA, or budget the compression
        inside alpha's range.
      - eye at ss_cold with alpha's chosen code not at either end of its range.
-     - STATUS_H7
+     - budgeted in alpha: n2 sits about 60 mV above VDD/2 at ss_cold, and the eye trim picks alpha 2
+       there, 3 at tt and ff_cold and 4 at ss_hot, inside the range (drawn core, one-off runs
+       on the trees of commits bfc48b8 and 6d490f4)
    * - H8
      - A diode-connected replica PMOS sits at its own Vsg while the path's PMOS sit at vdd minus
        the NMOS Vgs; at equal gate voltage the path current is 0.90 of the replica's at ss_cold
@@ -347,7 +351,9 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
        carries the reference current.
      - an operating point at the four corners with each stage's current over the reference
        current.
-     - STATUS_H8
+     - fixed: vbp is servoed on a replica PMOS whose drain sits on an NMOS diode of the path's
+       density; path current over reference current 1.01 to 1.05 at the four corners (scratch
+       operating points of the first cut of the reference, doc/headroom.md)
    * - H9
      - Self-biased cascodes in the reference need two PMOS Vsg of 0.55 V each at ss_cold, more
        than the 1.08 V supply.
@@ -355,13 +361,17 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - No stacked self-biased cascodes; long channels instead.
      - the reference's current over vdd from 0 to 1.32 V and its start-up at ramps from 10 ns
        to 1 ms.
-     - STATUS_H9
+     - fixed: the constant-gm core has long channels and no stacked diodes; alone it starts at
+       ramps of 10 ns, 100 ns, 10 us and 1 ms at ss_cold and ff_cold and settles to its
+       operating point (scratch runs of the first cut of the reference)
    * - H2
      - A 100 mV overdrive floor for PDBUF's drivers would remove beta's expansive codes.
      - serious
      - The floor applies to the linear stages only; the drivers keep D10's W range.
      - bias deck's W at every corner; the 64-pair static map at ss_cold.
-     - STATUS_H2
+     - partly met, listed: the drivers keep their split gates and beta's range (chosen beta 3 or 4
+       at every corner), but W follows the reference's NMOS overdrive, 47 to 67 mV at beta 4,
+       and is not held in volts (P1 in signoff/pending)
    * - H5
      - A well bias can only add current and forward-biases the wells at power-up.
      - serious
@@ -374,7 +384,9 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - serious
      - Capacitors beside the gates they drive.
      - extracted gate-net capacitance before and after; pdbuf_bandwidth at ss_cold.
-     - STATUS_L1
+     - fixed: the coupling capacitors sit at the ends of their driver rows; extracted gn 42.9 to
+       32.7 fF and gp 47.7 to 39.1 fF (first redraw, `signoff extract`); pdbuf_bandwidth 5.76 GHz
+       at ss_cold (one-off run of the layout configuration on the tree of commit 6d490f4)
    * - L2
      - `out` goes below vss at power-up with the cathode on (about -0.2 V), which forward-biases
        the drain junctions on `out` lightly; nothing showed it.
@@ -382,7 +394,9 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - The startup bench prints the lowest `out` in every case, and the project row out_floor
        holds it above -0.3 V at every corner.
      - startup bench, row out_floor.
-     - STATUS_L2
+     - fixed: a 100 um NMOS clamp with gate and source on vss (CMFB) holds `out` at -0.295 V at
+       ss_cold, -0.270 V at ss_hot, -0.225 V at tt and -0.177 V at ff_cold (one-off run on the
+       tree of commit bfc48b8); without it ss_cold read -0.317 V
    * - L3
      - The eye bench kept three pair searches that only comparison runs used.
      - minor
@@ -396,4 +410,4 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - The eye testbench writes a line to progress.log in its run folder after each step
        (bias, pga code, pairs, PRBS7 record), and `make eye` follows it.
      - `make eye` on a clean clone.
-     - STATUS_L4
+     - fixed: the lines appear as each step ends (run on the working tree, tt)

@@ -821,3 +821,23 @@ at 0.965 and 0.957 and a baseline wander of 1.3 to 1.5%.
 With the cathode on and vdd at 0, the VCSEL pulled `out` to -0.317 V at ss_cold, on the tree of
 commit 8257171 as well. A 100 um NMOS clamp with its gate and source on vss (CMFB) holds it at
 -0.295 V; 200 um gave -0.286 V but cost 0.11 GHz at ss_cold, so 100 um was kept.
+
+### 6. Bandwidth on the drawn core against the PRBS7 record (met the row, missed R3 at ff_cold)
+
+PDBUF's second pass kept the drivers and made only the load 1.25 times wider, with the beta legs
+halved so that code 4 carries the old code-1 current (beta's best code is now 3 or 4 at every
+corner). On the schematics the path reached 3.28 GHz at ss_cold, but on the drawn core only
+2.76 GHz (one-off run on the tree of commit bfc48b8), because the extraction costs PDBUF about 20%
+of its bandwidth (150 fF of wiring on its output) and the PGA's coupled input 15% more
+capacitance. The load gate resistor then went from 150 to about 230 ohm: 2.84 GHz at 0.7 um and
+2.91 GHz at 0.9 um of rppd length. The eye at 0.9 um reads static and PRBS7 RLM 0.988 and 0.982
+at tt and 0.977 and 0.976 at ss_cold, but 0.983 and 0.944 at ff_cold, where the zero peaks most
+(one-off runs on a copy of that tree with the change). The bandwidth row binds, so 0.9 um was
+kept and the ff_cold gap is listed (R3).
+
+SIGBUF twice as wide moved its pole at ss_cold from 4.0 to 6.3 GHz on the first integration, and
+on the drawn core it sits at 8.5 GHz with `in` at 7.5 GHz (stage deck with the extracted PDBUF
+and PGA). Its coupled input doubled with it, and S11 at tt went from -10.3 dB (first cut of
+SIGBUF on the landed PDBUF and PGA) to -6.8 dB. SIGBUF at 1.5 times would give back part of S11
+but lower the path, whose four poles then multiply to less at 2.8 GHz, so the stretch row is
+listed.
