@@ -838,6 +838,6 @@ kept and the ff_cold gap is listed (R3).
 SIGBUF twice as wide moved its pole at ss_cold from 4.0 to 6.3 GHz on the first integration, and
 on the drawn core it sits at 8.5 GHz with `in` at 7.5 GHz (stage deck with the extracted PDBUF
 and PGA). Its coupled input doubled with it, and S11 at tt went from -10.3 dB (first cut of
-SIGBUF on the landed PDBUF and PGA) to -6.8 dB. SIGBUF at 1.5 times would give back part of S11
-but lower the path, whose four poles then multiply to less at 2.8 GHz, so the stretch row is
-listed.
+SIGBUF on the landed PDBUF and PGA) to -6.8 dB. By an estimate from those stage poles (not run),
+SIGBUF at 1.5 times would give back part of S11 but lower the path's response at 2.8 GHz by
+about 2%, so the stretch row is listed.
