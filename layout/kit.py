@@ -98,6 +98,22 @@ def mos(kind, width, length, fingers):
     return Device(cell, box.height(), pitch, length, fingers)
 
 
+# A bent rppd takes the length of one stripe, while extraction counts the whole path through
+# each bend as well, so we draw the stripes that much shorter. An odd number of bends keeps both
+# contacts at one end; the PCell draws an even one broken.
+BEND_SPACE = 1.0
+
+
+def resistor(width, length, bends):
+    stripe = round((length - bends * (2 * width + BEND_SPACE)) / (bends + 1), 3)
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % stripe,
+                                                   "b": str(bends), "ps": "%gu" % BEND_SPACE})
+    body = pya.Region(cell.begin_shapes_rec(layer["polyres"])).merged()
+    if body.count() != 1 or abs(body.area() * layout.dbu ** 2 / (width * length) - 1) > 0.01:
+        raise RuntimeError("rppd w=%g l=%g b=%d is broken" % (width, length, bends))
+    return cell
+
+
 # helpers on a device placed with its active area's lower left corner at x0
 def stripe(device, x0, k):
     return x0 + 0.15 + device.pitch * k

@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import (extend_stripes, gate_bar, label, layer, layout, mos, place, rect, stack,
+from kit import (extend_stripes, resistor, gate_bar, label, layer, layout, mos, place, rect, stack,
                  stripe, tap_rail, tap_stripes, vias, write)
 
 OUTPUT = "build/gds/sawlm_pdbuf.gds"
@@ -84,7 +84,6 @@ GATE_RESISTORS = {
     "xnres": (("gn", 2), ("biasn", 2), 0.5, 27.2, 1, -66.0),
     "xlres": (("lgate", 3), ("vbp", 1), 0.5, 37.2, 1, -74.0),
 }
-BEND_SPACE = 1.0
 
 # driver MIM capacitors: top plate, bottom plate, side
 CAPACITORS = {
@@ -213,19 +212,6 @@ for kind, names in ROWS:
     row_y += row_height
 
 # resistors above the rows
-# A bent rppd takes the length of one stripe, while extraction counts the whole path
-# through each bend as well, so we draw the stripes that shorter. An odd number of bends
-# keeps both contacts at one end.
-def resistor(width, length, bends):
-    stripe = round((length - bends * (2 * width + BEND_SPACE)) / (bends + 1), 3)
-    cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % stripe,
-                                                   "b": str(bends), "ps": "%gu" % BEND_SPACE})
-    body = pya.Region(cell.begin_shapes_rec(layer["polyres"])).merged()
-    if body.count() != 1 or abs(body.area() * layout.dbu ** 2 / (width * length) - 1) > 0.01:
-        raise RuntimeError("rppd w=%g l=%g b=%d is broken" % (width, length, bends))
-    return cell
-
-
 def contacts(cell, transform):
     pads = pya.Region(cell.begin_shapes_rec(layer["metal1"])).merged().each()
     return sorted((transform * pad.to_dtype(layout.dbu)).bbox() for pad in pads)

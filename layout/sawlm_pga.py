@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import (extend_stripes, gate_bar, label, layer, layout, mos, place, rect, stack,
+from kit import (extend_stripes, resistor, gate_bar, label, layer, layout, mos, place, rect, stack,
                  tap_rail, tap_stripes, vias, write)
 
 OUTPUT = "build/gds/sawlm_pga.gds"
@@ -58,7 +58,6 @@ IN_RISER_X = 48.0
 # each bend as well, so we draw the stripes that shorter. Odd bends keep both ends together.
 CAPACITORS = {3: 34.83, 2: 26.08, 1: 20.49, 0: 17.7}
 RESISTORS = {3: (0.5, 49.0, 1), 2: (0.5, 87.5, 3), 1: (0.5, 141.5, 3), 0: (0.5, 189.5, 5)}
-BEND_SPACE = 1.0
 RESISTOR_X = 48.5
 RESISTOR_Y = 1.0
 CAP_Y = 58.0
@@ -237,16 +236,6 @@ for column in range(4):
 
 # bias resistors right of the spines, turned so that both ends are on top
 # The first end of each joins the vbp bar, the second rises on metal3 to its bit's bus.
-def resistor(width, length, bends):
-    stripe = round((length - bends * (2 * width + BEND_SPACE)) / (bends + 1), 3)
-    cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % stripe,
-                                                   "b": str(bends), "ps": "%gu" % BEND_SPACE})
-    body = pya.Region(cell.begin_shapes_rec(layer["polyres"])).merged()
-    if body.count() != 1 or abs(body.area() * layout.dbu ** 2 / (width * length) - 1) > 0.01:
-        raise RuntimeError("rppd w=%g l=%g b=%d is broken" % (width, length, bends))
-    return cell
-
-
 bus_ends = {bit: [SPINE_X[bit]] for bit in BUS_Y}
 x = RESISTOR_X
 vbp_pads = []

@@ -7,7 +7,9 @@ light compresses at high current. A gm/gm buffer shaped by two 3-bit codes (alph
 bends the electrical levels so that the four optical levels come out evenly spaced, and the codes
 are trimmed at each corner. The buffer's driver gates are coupled through MIM capacitors and biased
 from replica legs that the codes switch: alpha moves the transition point and beta sets the
-large-signal gain. Every block is a hand-written ngspice subcircuit, simulated with a Verilog-A VCSEL
+large-signal gain. Every linear stage takes its current from a constant-gm reference rather than
+from its trip point, so the path keeps its speed at slow process, 1.08 V and -10 C, where
+self-biased inverters carry a third of their current (doc/headroom.md). Every block is a hand-written ngspice subcircuit, simulated with a Verilog-A VCSEL
 model compiled by OpenVAF, and the buffer and the output PGA are drawn in KLayout. The datasheet
 is doc/datasheet.md.
 
@@ -20,9 +22,11 @@ in --+--- sawlm_sigbuf --- sawlm_pdbuf ------------ sawlm_pga ---------+--- out 
      |    gm/gm stage      pre-distorting gm/gm     15 inverter units  |
      |                     stage                                       |
  sawlm_term                                                       sawlm_cmfb
- 1/gm, self-biased                                                holds out at VDD/2,
+ 1/gm                                                             holds out at VDD/2,
      |                                                            sources the mean current
  term[2:0]
+
+ sawlm_bias: constant-gm reference, vbn and vbp to the termination, SIGBUF, PDBUF and the PGA
 ```
 
 The path inverts three times, so the light falls as the input voltage rises: the testbenches
@@ -109,7 +113,7 @@ in doc/crossings.md.
 |---|---|---|
 | vdd | supply | 1.20 V, 1.08 to 1.32 V |
 | vss | ground | |
-| in | input | PAM-4 from a 50 ohm source, AC-coupled on the board (at most 2.2 nF); self-biased near VDD/2 |
+| in | input | PAM-4 from a 50 ohm source, AC-coupled on the board (at most 2.2 nF); self-biased at the NMOS Vgs of the reference density, 0.54 to 0.61 V |
 | out | output | VCSEL anode through the pad and bond wire; DC held at VDD/2 |
 | term[2:0] | input | termination code, binary; sets the 1/gm input resistance to 50 ohm |
 | alpha[2:0] | input | transition-point code of the pre-distorting buffer |

@@ -21,9 +21,11 @@ in --+--- sawlm_sigbuf --- sawlm_pdbuf ------------ sawlm_pga ---------+--- out 
      |    gm/gm stage      pre-distorting gm/gm     15 inverter units  |
      |                     stage                                       |
  sawlm_term                                                       sawlm_cmfb
- 1/gm, self-biased                                                holds out at VDD/2,
+ 1/gm                                                             holds out at VDD/2,
      |                                                            sources the mean current
  term[2:0]
+
+ sawlm_bias: constant-gm reference, vbn and vbp to the termination, SIGBUF, PDBUF and the PGA
 ```
 
 The path inverts three times, so the light falls as the input voltage rises. A transmitter that
@@ -36,7 +38,7 @@ slow loop and sources the VCSEL's mean current, so the PGA carries only the modu
 |---|---|---|
 | vdd | supply | 1.20 V, 1.08 to 1.32 V |
 | vss | ground | |
-| in | input | PAM-4 from a 50 ohm source, AC-coupled on the board; self-biased near VDD/2 |
+| in | input | PAM-4 from a 50 ohm source, AC-coupled on the board (at most 2.2 nF); self-biased at the NMOS Vgs of the reference density, 0.54 to 0.61 V |
 | out | output | VCSEL anode, through the pad and bond wire; DC held at VDD/2 |
 | term[2:0] | input | termination code, binary; more code, lower input resistance |
 | alpha[2:0] | input | transition-point code of PDBUF; a step moves the two inner optical levels in opposite directions |
