@@ -841,3 +841,13 @@ and PGA). Its coupled input doubled with it, and S11 at tt went from -10.3 dB (f
 SIGBUF on the landed PDBUF and PGA) to -6.8 dB. By an estimate from those stage poles (not run),
 SIGBUF at 1.5 times would give back part of S11 but lower the path's response at 2.8 GHz by
 about 2%, so the stretch row is listed.
+
+### 7. The fast crossings with the load gate resistor (miss, listed)
+
+`make crossings` on the tree of commit 6d490f4 (schematics) met every row at ss, 1.20 V, -10 C
+(RLM 0.979, 3.56 GHz), at ss with bcs passives and at ff, 1.08 V, 85 C (RLM 0.922), but at ff,
+1.32 V, -10 C with wcs passives the PRBS7 RLM read 0.858 against a static 0.984 at the chosen
+pair. That is the gap of attempt 6 grown further: the wcs rppd raises PDBUF's load gate resistor
+and the fast devices its zero's share, so the outer levels overshoot most there. No attempt was
+made in this work; the crossing is listed. A load zero that tracks the load's own gm (a resistor
+of the reference's rppd in place of a fixed one) is the next thing to try.
