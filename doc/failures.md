@@ -849,5 +849,4 @@ about 2%, so the stretch row is listed.
 1.32 V, -10 C with wcs passives the PRBS7 RLM read 0.858 against a static 0.984 at the chosen
 pair. That is the gap of attempt 6 grown further: the wcs rppd raises PDBUF's load gate resistor
 and the fast devices its zero's share, so the outer levels overshoot most there. No attempt was
-made in this work; the crossing is listed. A load zero that tracks the load's own gm (a resistor
-of the reference's rppd in place of a fixed one) is the next thing to try.
+made in this work; the crossing is listed.
