@@ -159,17 +159,20 @@ pins, compiled by OpenVAF (`make osdi` writes build/sawlm_model.osdi). It holds 
 | Part | Model |
 |---|---|
 | Termination | current into `in`, a cubic in its voltage, one term for the fixed part and each code bit; a capacitance |
-| SIGBUF | a quintic in the input voltage, then a zero and two poles |
+| SIGBUF | a quintic in the input voltage, then a zero and two poles (or one) |
 | PDBUF coupling | a high-pass with the gates' time constant |
 | PDBUF | a quintic in the coupled swing, given at alpha and beta 0, 4 and 7 and interpolated in both codes, then a zero and two poles |
 | PGA | current at pga 15, a quintic in the input times a quadratic in `out`, scaled by the units that each code bit turns on |
 | `out` | the capacitance of the PGA, CMFB and wiring |
 | CMFB | the mean current against its filtered sense of `out`, with its time constant, and its output conductance |
 
-Its parameters are fitted at one corner from block simulations (`sawlm/blocks.py`): DC sweeps of
-the termination and SIGBUF and AC runs of the core with `in` and `out` held, quasi-static holds of
-PDBUF alone at the nine grid pairs (a DC sweep leaves PDBUF flat, D12), DC sweeps of the PGA alone
-over its input and output, and DC, AC and spot runs of CMFB alone. The model is valid at the
+Its parameters are fitted at one corner from block simulations (`sawlm/blocks.py`). Every stage of
+the path has coupled gates, so its transfer is read from quasi-static holds rather than DC sweeps
+(a DC sweep leaves a coupled gate at its bias, D12): holds of `in` on the core with `out` held for
+the termination and SIGBUF, after a DC sweep that finds the idle point of `in`, AC runs of the
+same core for the responses, holds of PDBUF alone at the nine grid pairs, holds of the PGA alone
+over its input at eleven voltages of its output, and DC, AC and spot runs of CMFB alone. A stage
+whose zero cancels one of its poles (SIGBUF on the present sizes) is fitted with one pole. The model is valid at the
 corner where it was fitted and within the input range of the fits.
 
 To use it, run `signoff sim signoff/sawlm.toml model --corner CORNER --samples 0` (or any
