@@ -106,3 +106,12 @@ The planted fault that swaps the error amplifier's inputs applies to the CMFB wi
 timer with `patch -p1`. Applied to the working tree and reverted after the run, the startup
 testbench at tt reads 461.0 mV (`out` latched at 0.33 V or 1.06 V, depending on the case)
 against the 30 mV limit.
+
+## Clamp of out at power-up
+
+With the cathode supply on and vdd still at 0, the VCSEL pulls `out` below vss: -0.317 V at
+ss_cold before the clamp, where the drain junctions on `out` start to conduct. A 100 um NMOS with
+its gate and source on vss, off in operation, now holds `out` at -0.295 V there, together with
+the PGA dummy's two NMOS. The startup testbench prints the lowest `out` of every case as
+out_min_v, and the project's row out_floor holds it above -0.3 V at every corner. A 200 um clamp
+gave -0.286 V but cost 0.11 GHz of bandwidth at ss_cold on its capacitance.

@@ -8,6 +8,20 @@ script finds the module in its own folder, so `klayout -zz -r layout/sawlm_pga.p
 any working directory. Moving the shared code there (commit 0f9e2e2) left both GDS files unchanged: a one-off KLayout XOR
 of every layer against the build before the move gave no shape, and LVS still matches.
 
+## Changes for the reference bias
+
+Both blocks were redrawn when the stages moved to currents from sawlm_bias. In the PGA each
+unit's PMOS gate is now coupled from `in` by one MIM and one rppd per code bit (0.47 to 1.82 pF,
+bottom plates on the gates), placed in a row above the array and to its right, so the cell grew
+to 117.8 x 93.4 um, and vbp and vbn are labelled on metal. In PDBUF each driver's coupling MIM
+now sits at the end of its own device row beside the last finger, the gate bias resistors stand
+beside the drivers, and the load's MIM, its series resistor and the gate resistor stand above
+the load PMOS, in a cell of 200.5 x 105.0 um. The gate nets' extracted capacitance fell from
+42.9 to 32.7 fF (gn) and from 47.7 to 39.1 fF (gp) on the first redraw (`signoff extract`). The
+figures in the sections below that name the earlier layouts are kept for the record; the rows
+of the drawn core are in the README. Both scripts now take their bent rppd from `layout/kit.py`;
+the move left both GDS files unchanged (a one-off KLayout XOR of every layer gave no shape).
+
 ## PGA
 
 `layout/sawlm_pga.py` draws sawlm_pga from the kit's nmos and pmos PCells (`make layout`,
@@ -35,9 +49,10 @@ its metal3 column in series than one in an inner row, a few ohms against the sev
 kilohms of a unit's output resistance.
 
 Every row carries eight metal4 code tracks (pgaN and pgaN_n). Metal3 lines on the left of the
-array join the rows and carry the four code bit inverters, one per row. The dummy has every
-NMOS terminal on vss and every PMOS terminal on vdd through two metal2 plates, so netgen drops
-its devices as shorted and the schematic needs no dummy. Each row has a ptap rail at its
+array join the rows and carry the four code bit inverters, one per row. The dummy has its
+PMOS terminals on vdd through a metal2 plate, so netgen drops them as shorted, and its two NMOS
+have their drains on `out` with gate and source on vss, where they help the clamp in CMFB hold
+`out` above -0.3 V at power-up (they are xclampn and xclamps in the schematic). Each row has a ptap rail at its
 bottom and an ntap rail in its well at the top, both on metal1 and metal2, fed from metal3
 straps on the right. The ports are labelled on metal in the top cell: `in` and `out` on the
 metal4 trunks, pga3 to pga0 on their metal3 lines, vdd and vss on the straps.
