@@ -106,6 +106,8 @@ BEND_SPACE = 1.0
 
 def resistor(width, length, bends):
     stripe = round((length - bends * (2 * width + BEND_SPACE)) / (bends + 1), 3)
+    if abs(stripe * 200 - round(stripe * 200)) > 1e-6:
+        raise RuntimeError("rppd w=%g l=%g b=%d has stripes of %g um, off the 5 nm grid" % (width, length, bends, stripe))
     cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % stripe,
                                                    "b": str(bends), "ps": "%gu" % BEND_SPACE})
     body = pya.Region(cell.begin_shapes_rec(layer["polyres"])).merged()

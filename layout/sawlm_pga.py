@@ -57,7 +57,7 @@ IN_RISER_X = 48.0
 # A bent rppd takes the length of one stripe, while extraction counts the whole path through
 # each bend as well, so we draw the stripes that shorter. Odd bends keep both ends together.
 CAPACITORS = {3: 34.83, 2: 26.08, 1: 20.49, 0: 17.7}
-RESISTORS = {3: (0.5, 49.0, 1), 2: (0.5, 87.5, 3), 1: (0.5, 141.5, 3), 0: (0.5, 189.5, 5)}
+RESISTORS = {3: (0.5, 49.0, 1), 2: (0.5, 88.0, 3), 1: (0.5, 142.0, 3), 0: (0.5, 190.0, 5)}
 RESISTOR_X = 48.5
 RESISTOR_Y = 1.0
 CAP_Y = 58.0

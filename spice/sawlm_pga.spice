@@ -31,11 +31,11 @@ xbp3 pga3_n pga3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * capacitance, so bits 0 and 1 get more than their share of capacitor, which keeps every
 * gate at 0.90 to 0.92 of the swing at in over the corners.
 xc0 in gate0 cap_cmim w=17.7u l=17.7u ; 0.47 pF
-xr0 vbp gate0 vss rppd w=0.5u l=189.5u ; 97 kohm
+xr0 vbp gate0 vss rppd w=0.5u l=190u ; 97 kohm
 xc1 in gate1 cap_cmim w=20.49u l=20.49u ; 0.63 pF
-xr1 vbp gate1 vss rppd w=0.5u l=141.5u ; 73 kohm
+xr1 vbp gate1 vss rppd w=0.5u l=142u ; 73 kohm
 xc2 in gate2 cap_cmim w=26.08u l=26.08u ; 1.02 pF
-xr2 vbp gate2 vss rppd w=0.5u l=87.5u ; 45 kohm
+xr2 vbp gate2 vss rppd w=0.5u l=88u ; 45 kohm
 xc3 in gate3 cap_cmim w=34.83u l=34.83u ; 1.82 pF
 xr3 vbp gate3 vss rppd w=0.5u l=49u ; 25 kohm
 
