@@ -850,3 +850,26 @@ about 2%, so the stretch row is listed.
 pair. That is the gap of attempt 6 grown further: the wcs rppd raises PDBUF's load gate resistor
 and the fast devices its zero's share, so the outer levels overshoot most there. No attempt was
 made in this work; the crossing is listed.
+
+### Static map at ss_cold
+
+The eye testbench of the CI run of commit 22e0ab0 read these pairs at ss_cold (1.08 V, -10 C,
+drawn PDBUF and PGA extracted, term 5, pga 14), from its `static_map.csv`. The fitted search ran
+the 3 x 3 grid, then four predicted pairs, and chose alpha 2, beta 4, inside the range, which
+read PRBS7 RLM 0.976 against its static 0.977.
+
+| alpha, beta | Levels (mW) | ES1 | ES2 | Static RLM |
+|---|---|---|---|---|
+| 0, 0 | 2.004, 2.947, 3.550, 4.290 | 0.175 | 0.353 | 0.525 |
+| 0, 4 | 1.529, 2.696, 3.801, 4.856 | 0.298 | 0.366 | 0.895 |
+| 0, 7 | 1.321, 2.573, 3.941, 5.150 | 0.346 | 0.369 | 0.894 |
+| 1, 4 | 1.559, 2.699, 3.815, 4.910 | 0.320 | 0.346 | 0.960 |
+| 1, 5 | 1.487, 2.657, 3.863, 5.014 | 0.337 | 0.347 | 0.959 |
+| 2, 3 | 1.690, 2.757, 3.768, 4.837 | 0.322 | 0.321 | 0.962 |
+| 2, 4 | 1.591, 2.702, 3.828, 4.962 | 0.341 | 0.327 | 0.977 |
+| 4, 0 | 2.125, 2.957, 3.588, 4.464 | 0.289 | 0.251 | 0.754 |
+| 4, 4 | 1.659, 2.710, 3.852, 5.061 | 0.382 | 0.289 | 0.854 |
+| 4, 7 | 1.446, 2.586, 3.998, 5.360 | 0.417 | 0.304 | 0.748 |
+| 7, 0 | 2.231, 2.969, 3.614, 4.581 | 0.371 | 0.177 | 0.532 |
+| 7, 4 | 1.773, 2.727, 3.884, 5.194 | 0.442 | 0.234 | 0.673 |
+| 7, 7 | 1.558, 2.603, 4.031, 5.492 | 0.469 | 0.257 | 0.594 |
