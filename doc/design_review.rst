@@ -33,10 +33,10 @@ afa3975 unless it names another run.
      - Poles budgeted from the device fT at each corner; a gate resistor on each gm/gm load adds
        a zero.
      - ac bench at ss_cold; attempts recorded in the design failure notes.
-     - met on the drawn core, 3.01 GHz at ss_cold (CI run); stage poles at ss_cold 5.73 GHz
-       (SIGBUF), 5.11 GHz (PDBUF) and 10.7 GHz (`in`), at tt 10.9, 8.76 and 10.3 GHz (one-off
-       stage-pole deck on the tree of commit 5ea4f12, recentred PDBUF); the ss 1.08 V -10 C
-       crossing reads 1.36 GHz, listed
+     - met on the drawn core at ss_cold, now 1.08 V: 2.91 GHz (CI run of commit 22e0ab0), with
+       every stage on the reference (doc/headroom.md); stage poles at ss_cold 7.5 GHz (`in`),
+       8.5 GHz (SIGBUF), 5.0 GHz (PDBUF) and 10 GHz (PGA into 60 ohm) on a scratch stage deck
+       with the extracted blocks before PDBUF's load gate resistor was raised to 230 ohm
    * - D3
      - A 100 nF board capacitor kept `in` moving for 10 us after power-up.
      - serious
@@ -142,10 +142,10 @@ model's PDBUF fit, and the two cases C1 and C2 from a second reading of the plan
      - serious
      - Cause found and recorded; the chosen pair compared with the PRBS7 RLM of its neighbours.
      - one-off neighbourhood run, recorded in the design failure notes.
-     - open, listed: on the drawn core at ff_cold (previous PDBUF sizing) the chosen pair read
-       0.952 in PRBS7 and its neighbour (alpha 7, beta 2) 0.994, because the ringing eye moves the
-       level means with the sampling instant; with the recentred beta, ss_cold reads 0.984 static
-       against 0.942 PRBS7, and alpha 1, beta 2 reads 0.961 (design failure notes)
+     - open, listed: on the reference-biased core the chosen pair reads static and PRBS7 RLM
+       0.988 and 0.982 at tt, 0.977 and 0.976 at ss_cold and 0.990 and 0.993 at ss_hot, but 0.983
+       and 0.944 at ff_cold, where PDBUF's load gate resistor peaks most, and up to 0.026 apart
+       over the 8 tt samples (CI run of commit 22e0ab0; design failure notes)
    * - R4
      - A start-up transient at ff_cold, pga 0, from 0 V stopped with 'timestep too small' in the
        VCSEL model.
@@ -178,9 +178,9 @@ model's PDBUF fit, and the two cases C1 and C2 from a second reading of the plan
      - Gate biases from replica legs whose current is set by a reference, trimmed by beta about
        +/-20% in eight steps.
      - 64-pair maps at tt, ss_cold and ss_hot; the eye at the cold low-supply crossing.
-     - replaced by P1: the built bias holds W neither in volts nor as one share (bias deck);
-       the eye at the ss 1.08 V -10 C crossing reads 0.874 with zero symbol errors (schematic,
-       crossings record; P3, listed)
+     - replaced by P1: the legs now take the reference current, so W follows the reference's
+       NMOS overdrive and is not held in volts (bias deck); the eye at ss_cold, now 1.08 V,
+       reads 0.976 with zero symbol errors at alpha 2, beta 4 (CI run of commit 22e0ab0)
    * - D11
      - A gate time constant of 200 ns stacks on the 220 ns board tail and moves the PDBUF output
        by 10 to 18 mV between 1 and 2 us.
@@ -251,9 +251,10 @@ project's netlist.
        termination, SIGBUF and the PDBUF load compress in proportion to their own overdrive, as
        the first attempt of the design failure notes shows), or build the volt reference.
      - A bias deck printing W and the natural overdrive at every corner and crossing.
-     - open, listed: the bias deck (benches/pdbuf_bias.sp, run by make crossings) reads W at
-       0.43 to 0.68 of the natural overdrive (NMOS) at beta 4 over the corners and 9 mV of NMOS
-       overdrive at ss_hot at the chosen beta; the PDBUF document states the rule as built
+     - open, listed: with the legs fed from the reference the bias deck reads W at 47 to 67 mV
+       (NMOS) at beta 4 over the corners, following the reference's NMOS overdrive, neither in
+       volts nor near D10's 105 mV (schematics, PDBUF's second pass); the PDBUF document states
+       the rule as built
    * - P2
      - The best beta lies at or past the low end at ss_hot (beta 0, sum 2.04 still falling 0.015 a
        step) and beta 4 is optimal at no corner (best beta 2, 2, 0 and 1 at tt, ss_cold, ss_hot
@@ -262,13 +263,10 @@ project's netlist.
      - Recentre beta so that code 4 carries about 0.8 of today's mid current, with 9% steps, or
        add a bit on the expansive side.
      - Static maps at the four corners and over the 8 ss_hot samples.
-     - partly fixed, listed: beta code 0 carries 39% of code 4 and a step adds 15%; the best beta
-       is 3, 1, 1 and 2 at tt, ss_cold, ss_hot and ff_cold and 3 or 4 over the 8 tt samples
-       (drawn core); code 4 keeps the current that the modulation row needs at ss_hot (4.59 mA
-       with code 4 at 0.77 of it), so it is optimal at no corner; over 8 ss_hot samples the eye
-       chose beta 1 (six samples) or 2 (two), alpha 2 or 3, with PRBS7 RLM 0.966 to 0.990
-       (`signoff sim signoff/sawlm.toml eye --corner ss_hot --samples 8` on the tree of commit
-       5c520bc)
+     - fixed: with the stages on the reference the modulation row has margin (5.93 mA at
+       ss_hot), so the beta legs were halved and code 4 carries the old code-1 current; the eye
+       chose beta 4, 4, 3 and 3 at tt, ss_cold, ss_hot and ff_cold and 3 to 6 over the 8 tt
+       samples (CI run of commit 22e0ab0); the ss_hot samples were not rerun
    * - P3
      - At ss, 1.08 V, -10 C the trip share collapses (6 uA against 53 uA at tt) and PDBUF
        compresses at every beta code (sum 2.10 to 2.41 against 1.74 to 1.98 at ss_cold), which
@@ -276,10 +274,9 @@ project's netlist.
      - serious
      - Extend the expansive end of beta (with P2), or list the crossing.
      - The eye at the ss 1.08 V -10 C crossing (make crossings).
-     - open, listed: with beta recentred the eye at the crossing reads a static RLM of 0.893
-       and a PRBS7 RLM of 0.874 (0.945 before) with zero symbol errors at alpha 0 and beta 0,
-       the corner of the code range; the bias deck reads a natural overdrive of 43 to 47 mV
-       there (schematics, crossings record); bandwidth and bias_startup also miss there
+     - fixed: the crossing is now the corner ss_cold, and with every stage on the reference it
+       reads static and PRBS7 RLM 0.977 and 0.976 at alpha 2, beta 4, 2.91 GHz and bias_error_mv
+       within its row (CI run of commit 22e0ab0)
    * - P4
      - With bcs cmim at ff_cold the coupling capacitors are 6.4 and 6.7 times the gate capacitance
        at the alpha extremes (Miller counted), a swing loss of 13 to 14% against the 11% budget.

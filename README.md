@@ -35,77 +35,51 @@ VCSEL's mean current, so the PGA carries only the modulation.
 
 ## Results
 
-Every figure below is from the CI run of commit 2246f22 (`.ci/run` in a clean clone with an empty
-HOME on 2026-12-21, 8 cores, 29 minutes), copied from the `spec/table.md` of its `signoff run
-signoff/sawlm.toml`, which ends in SIGNOFF PASS. PDBUF and the PGA were simulated from their
-extracted layouts (capacitance only), and the termination, SIGBUF and CMFB from their schematics
-with junction areas and estimated wire loads; signoff's status words ("on the schematic") refer to
-the configuration's kind. The model rows compare the behavioural model with the transistors. The
-corners are tt (1.20 V, 27 C), ss_cold (1.20 V, -10 C), ss_hot (1.08 V, 85 C) and ff_cold
-(1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt. The transistor rows
-read the same as in the CI runs of commits afa3975 and 95d44cf, and the CI run of commit 1cefd76,
-which shared the benches' code-pin and level-map writers, gave the same table in 1676 s.
+Every figure below is from the CI run of commit 22e0ab0 (`.ci/run` in a clean clone with an empty
+HOME on 2026-12-21, 8 cores, CI_MINUTES minutes), copied from the `spec/table.md` of its `signoff run
+signoff/sawlm.toml`, which ends in SIGNOFF_VERDICT. PDBUF and the PGA were simulated from their
+extracted layouts (capacitance only), and the reference, termination, SIGBUF and CMFB from their
+schematics with junction areas and estimated wire loads; signoff's status words ("on the
+schematic") refer to the configuration's kind. The model rows compare the behavioural model with
+the transistors. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C)
+and ff_cold (1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt. ss_cold
+is the headroom corner: slow and cold at the lowest supply.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| PRBS7 PAM-4 symbols misread from the optical eye, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met |
-| PRBS7 PAM-4 symbols misread from the optical eye, every corner | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Optical RLM, 4 GBd PRBS7, after code trim | at least 0.92 | 0.94205 |  | ss_cold | 0.94205 | 0.97852 | met |
-| Optical RLM, 4 GBd PRBS7, after code trim, mismatch | at least 0.92 | 0.96903 |  | tt sample 5 | 0.96903 | 0.98954 | met |
-| Smallest inner-eye height over mean level spacing | at least 55 | 91.45 | % | ff_cold | 91.45 | 95.215 | met |
-| Smallest inner-eye height over mean level spacing, mismatch | at least 55 | 91.911 | % | tt sample 5 | 91.911 | 93.55 | met |
-| Bandwidth, input to VCSEL junction current | at least 2.8 | 3.0146 | GHz | ss_cold | 3.0146 | 3.0146 | met |
-| Modulation current (peak to peak) at the top PGA code, 6 mA mean | at least 5 | 5.2278 | mA | ss_hot | 5.2278 | 5.2278 | met |
-| CMFB loop phase margin | at least 60 | 72.688 | deg | ff_cold | 72.688 | 83.226 | met |
-| Output distance from VDD/2, from 1 us after power-up | at most 30 | 11.204 | mV | ff_cold | 3.4749 | 11.204 | met |
-| Output distance from VDD/2, from 1 us after power-up, mismatch | at most 30 | 8.3361 | mV | tt sample 8 | 5.566 | 8.3361 | met |
-| Self-biased nodes (input termination, gm/gm stage outputs), change after 1 us | at most 10 | 5.2853 | mV | ff_cold | 4.9194 | 5.2853 | met |
-| Supply power, cathode supply excluded | at most 45 | 24.32 | mW | tt | 24.32 | 24.32 | met |
-| Model RLM minus transistor RLM (magnitude), 4 GBd PRBS7 | at most 0.02 | 0.0061908 |  | tt | 0.0061908 | 0.0061908 | met |
-| Optical RLM at 6 GBd PRBS7 (model) | at least 0.95 | 0.95996 |  | tt | 0.95996 | 0.95996 | met (stretch) |
-| Input S11 up to 4 GHz | at most -10 | -10.999 | dB | tt | -10.999 | -10.999 | met (stretch) |
+SPEC_TABLE
 
 Chosen codes and eye figures of the same run:
 
-| Corner | pga | alpha, beta | Static RLM | PRBS7 RLM | Inner eye | Wander |
-|---|---|---|---|---|---|---|
-| tt | 10 | 4, 3 | 0.986 | 0.979 | 92.6% | 1.08% |
-| ss_cold | 12 | 2, 1 | 0.984 | 0.942 | 91.6% | 1.32% |
-| ss_hot | 15 | 3, 1 | 0.970 | 0.971 | 95.2% | 0.93% |
-| ff_cold | 7 | 4, 2 | 0.983 | 0.968 | 91.5% | 1.09% |
+| Corner | term | Input resistance | Cathode | pga | alpha, beta | Static RLM | PRBS7 RLM | Inner eye | Wander |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 50.9 ohm | -1.412 V | 11 | 3, 4 | 0.988 | 0.982 | 90.5% | 1.31% |
+| ss_cold | 5 | 52.0 ohm | -1.507 V | 14 | 2, 4 | 0.977 | 0.976 | 92.4% | 1.21% |
+| ss_hot | 4 | 49.7 ohm | -1.417 V | 13 | 4, 3 | 0.990 | 0.993 | 92.4% | 1.24% |
+| ff_cold | 0 | 51.2 ohm | -1.387 V | 10 | 3, 3 | 0.983 | 0.944 | 89.7% | 1.55% |
 
-Over the 8 mismatch samples the eye chose alpha 4 with beta 3 or 4 at pga 10 or 11. At ss_cold
-the PRBS7 RLM is 0.04 below the static one, because the PRBS7 record carries more even order than
-the static holds there; the pair is chosen from the static map, as the specification prescribes,
-and the gap is listed.
+Over the 8 mismatch samples at tt the eye chose alpha 3 or 4 with beta 3 to 6 at pga 10 to 13,
+and read PRBS7 RLM 0.958 to 0.985. The best pair lies inside the code range at every corner and
+sample, and beta's chosen code is 3 or 4 at every corner. At ff_cold the PRBS7 RLM is 0.039 below
+the static one, because PDBUF's load gate resistor, which the bandwidth at ss_cold needs, peaks
+most there; the pair is chosen from the static map, as the specification prescribes, and the gap
+is listed with the design targets that are not met (signoff/pending).
 
-The model testbench fits the behavioural model (`models/sawlm_model.va`) from block runs at tt,
-trims the model on its own static levels, which gave the eye testbench's codes (term 2, pga 10,
-alpha 4, beta 3), and runs the PRBS7 pattern on the model and on the transistors at those codes:
-RLM 0.9845 against 0.9784, inner eye 93.3% against 92.6%, no symbol error on either, and 0.960 on
-the model at 6 GBd. The second planted circuit fault, the SIGBUF load NMOS drawn at the load
-PMOS's width, is caught by the modulation row. The datasheet (doc/datasheet.md) gives the trim at
-every corner, the power of each block, the curves and how to use the model, and
-doc/model_records.md the model's PRBS7 records at 4, 6 and 8 GBd over every code pair.
+MODEL_TEXT
 
 The drawn blocks alone (`signoff run signoff/sawlm_layout.toml`, same CI run) pass DRC with no
-violation and match LVS. The PGA alone gives 5.48 mApp at ss_hot (at least 5), and the planted
-layout fault is caught by LVS. PDBUF alone reaches 4.90 GHz at ss_cold against the 5.6 GHz stage
-pole that the plan budgets, which is listed as open; the whole path meets its row at 3.01 GHz.
-The planted CMFB fault reads 445 to 800 mV in the startup testbench at the four corners, and the
-planted SIGBUF fault 3.77 mApp in the modulation row at ss_hot. An eye run took 11 to 17 minutes,
-a startup run 2.1 to 5.1 minutes and the model testbench 5.8 minutes, with each configuration
-running ten at a time on the eight cores (CI used 184 CPU minutes in 1759 s).
+violation and match LVS, and the run ends in SIGNOFF PASS. PDBUF alone reaches 5.76 GHz at
+ss_cold against the 5.6 GHz stage pole that the plan budgets, the PGA alone gives 6.37 mApp at
+ss_cold (at least 5), and the planted layout fault is caught by LVS. FAULT_TEXT
 
 The PRBS7 eye at tt of the same run, drawn from its record by `python3 -m sawlm.plot` (`make eye`
 runs the testbench and draws it again):
 
 ![Optical eye at tt](doc/eye_tt.png)
 
-Only a run whose last line reads `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts
-of the specification not built yet, are listed in `signoff/pending`, which CI prints. The crossings
-of the ranges (slow and cold at 1.08 V, fast and hot at 1.08 V, passives against transistors) are
-in doc/crossings.md.
+Only a run whose last line reads `SIGNOFF PASS` is signed off. Rows and design targets that are not
+met yet, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
+prints. The crossings of the ranges (slow and cold at 1.20 V, fast and hot at 1.08 V, passives
+against transistors) are in doc/crossings.md; the fast crossing with wcs passives misses the RLM
+row and is listed.
 
 ## Pins
 
