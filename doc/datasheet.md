@@ -101,18 +101,18 @@ Every testbench first picks the termination code nearest 50 ohm at 100 MHz and s
 voltage for 6.0 mA on a VCSEL of its own with its anode held at VDD/2. The eye testbench then
 takes the smallest pga code whose static modulation reaches 5.0 mApp at alpha 4 and beta 4, and
 the alpha and beta pair with the best RLM of the four static optical levels. The figures below
-are from the eye testbench of the CI run of commit 2246f22.
+are from the eye testbench of the CI run of commit 22e0ab0.
 
 | Corner | term | Input resistance | Cathode | pga | alpha, beta | Static RLM | PRBS7 RLM | Inner eye |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 2 | 52.3 ohm | -1.412 V | 10 | 4, 3 | 0.986 | 0.979 | 92.6% |
-| ss_cold (1.20 V, -10 C) | 6 | 46.8 ohm | -1.447 V | 12 | 2, 1 | 0.984 | 0.942 | 91.6% |
-| ss_hot (1.08 V, 85 C) | 7 | 52.4 ohm | -1.417 V | 15 | 3, 1 | 0.970 | 0.971 | 95.2% |
-| ff_cold (1.32 V, -10 C) | 0 | 51.2 ohm | -1.387 V | 7 | 4, 2 | 0.983 | 0.968 | 91.5% |
+| tt (1.20 V, 27 C) | 2 | 50.9 ohm | -1.412 V | 11 | 3, 4 | 0.988 | 0.982 | 90.5% |
+| ss_cold (1.08 V, -10 C) | 5 | 52.0 ohm | -1.507 V | 14 | 2, 4 | 0.977 | 0.976 | 92.4% |
+| ss_hot (1.08 V, 85 C) | 4 | 49.7 ohm | -1.417 V | 13 | 4, 3 | 0.990 | 0.993 | 92.4% |
+| ff_cold (1.32 V, -10 C) | 0 | 51.2 ohm | -1.387 V | 10 | 3, 3 | 0.983 | 0.944 | 89.7% |
 
-Over the 8 mismatch samples at tt the eye chose alpha 4 with beta 3 or 4 at pga 10 or 11. At
-ss_cold the PRBS7 record is more expansive than the static holds, so the chosen pair reads 0.042
-below its static RLM (design failure notes).
+Over the 8 mismatch samples at tt the eye chose alpha 3 or 4 with beta 3 to 6 at pga 10 to 13.
+At ff_cold the PRBS7 record reads 0.039 below the static RLM at the chosen pair, because PDBUF's
+load gate resistor peaks most at the fast corner (design failure notes).
 
 ![Static optical levels against alpha and beta at tt](levels_alpha_beta.png)
 
@@ -125,14 +125,14 @@ which moves the transition point, and beta opens the outer spacing from 1.84 mW 
 
 ![Optical eye at tt](eye_tt.png)
 
-The PRBS7 eye at tt on the extracted core (CI run of commit afa3975, whose tt figures are the
-same as those of the run above), drawn from its optical record by `python3 -m sawlm.plot`.
+The PRBS7 eye at tt on the extracted core (CI run of commit 22e0ab0), drawn from its optical
+record by `python3 -m sawlm.plot`.
 
 ![Small-signal response at the corners](ac_corners.png)
 
 The response from the 50 ohm source to the VCSEL junction current at pga 15, relative to 100 MHz
-(Datasheet curves, commit d965f20): 5.21 GHz at tt with 0.5 dB of peaking, 3.01 GHz at ss_cold,
-2.30 GHz at ss_hot and 7.99 GHz at ff_cold with 1.9 dB of peaking.
+(Datasheet curves, commit c896dd6): 3.58 GHz at tt, 2.91 GHz at ss_cold, 3.32 GHz at ss_hot and
+3.96 GHz at ff_cold, with no peaking at any corner.
 
 ## Power
 
@@ -206,12 +206,13 @@ the static choice and the best PRBS7 pair is the one the design review lists as 
 
 ## Not yet met
 
-These items stand in signoff/pending, which CI prints with every run.
+These items stand in signoff/pending, which CI prints with every run. Every row of the
+specification is met on the drawn core in the CI run of commit 22e0ab0 except where the table
+below says otherwise.
 
 | Item | Figure |
 |---|---|
-| PDBUF alone, bandwidth into the PGA at ss_cold (a budget of the plan) | 4.90 GHz against 5.6 GHz; the whole path meets its row at 3.01 GHz |
-| beta code 4 optimal at no corner (review P2) | best beta 3, 1, 1 and 2 at the four corners |
-| PDBUF gate bias rule (review P1) | W at 0.43 to 0.68 of the natural overdrive over the corners |
-| Static choice against PRBS7 at ss_cold (review R3) | 0.942 against the 0.95 design target |
-| ss at 1.08 V and -10 C, a crossing of the ranges (review P3) | RLM 0.874, bandwidth 1.36 GHz, bias change 13.6 mV |
+| PDBUF gate bias rule (review P1) | W follows the reference's NMOS overdrive, 47 to 67 mV at beta 4, not held in volts |
+| Static choice against PRBS7 (review R3) | ff_cold 0.944 in PRBS7 against 0.983 static, below the 0.95 design target |
+| Input S11 (stretch) | -6.8 dB at tt against -10 dB, since SIGBUF was widened for the ss_cold bandwidth |
+| Crossing ff, 1.32 V, -10 C with wcs passives | PRBS7 RLM 0.858 against 0.92, static 0.984 (Crossings) |
