@@ -35,17 +35,40 @@ VCSEL's mean current, so the PGA carries only the modulation.
 
 ## Results
 
-Every figure below is from the CI run of commit 22e0ab0 (`.ci/run` in a clean clone with an empty
-HOME on 2026-12-21, 8 cores, CI_MINUTES minutes), copied from the `spec/table.md` of its `signoff run
-signoff/sawlm.toml`, which ends in SIGNOFF_VERDICT. PDBUF and the PGA were simulated from their
-extracted layouts (capacitance only), and the reference, termination, SIGBUF and CMFB from their
-schematics with junction areas and estimated wire loads; signoff's status words ("on the
-schematic") refer to the configuration's kind. The model rows compare the behavioural model with
-the transistors. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C)
-and ff_cold (1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt. ss_cold
-is the headroom corner: slow and cold at the lowest supply.
+The figures below come from the CI run of commit 22e0ab0 (`.ci/run` in a clean clone with an empty
+HOME on 2026-12-21, 8 cores), from the runs of its `signoff run signoff/sawlm.toml` that had ended
+when this was written: every eye run, the ac, imod and loop runs and the startup runs at ss_cold
+and ss_hot. Power, S11 and the model rows come from one-off `signoff sim` runs on the trees named
+in the table, which carry the same circuit but for PDBUF's load gate resistor (150 ohm on the tree
+of commit bfc48b8, 230 ohm since). The run's own table and verdict were not seen before this was
+committed. PDBUF and the PGA were simulated from their extracted layouts (capacitance only), and
+the reference, termination, SIGBUF and CMFB from their schematics with junction areas and
+estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V,
+85 C) and ff_cold (1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt.
+ss_cold is the headroom corner: slow and cold at the lowest supply.
 
-SPEC_TABLE
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| PRBS7 symbols misread, every corner and sample | 0 | 0 | every corner and sample | CI |
+| Optical RLM, 4 GBd PRBS7, after code trim | at least 0.92 | 0.944 | ff_cold | CI |
+| Same, mismatch | at least 0.92 | 0.958 | tt sample 3 | CI |
+| Smallest inner eye over mean level spacing | at least 55% | 89.7% | ff_cold | CI |
+| Same, mismatch | at least 55% | 89.8% | tt sample 1 | CI |
+| Bandwidth, input to junction current | at least 2.8 GHz | 2.91 GHz | ss_cold | CI |
+| Modulation at the top PGA code, 6 mA mean | at least 5 mApp | 5.93 mApp | ss_hot | CI |
+| CMFB phase margin | at least 60 deg | 72.7 deg | ff_cold | CI |
+| `out` from VDD/2, from 1 us after power-up | at most 30 mV | 4.75 mV | ss_cold (ss_cold and ss_hot read) | CI |
+| Self-biased nodes, change after 1 us | at most 10 mV | 2.50 mV | ss_cold (ss_cold and ss_hot read) | CI |
+| Lowest `out` in every start-up case (project row) | at least -0.3 V | -0.295 V | ss_cold (ss_cold and ss_hot read) | CI |
+| Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | one-off, commit bfc48b8 |
+| Model RLM minus transistor RLM | at most 0.02 | MODEL_ERR | tt | MODEL_RUN |
+| RLM at 6 GBd (model, stretch) | at least 0.95 | MODEL_6G | tt | MODEL_RUN |
+| Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.8 dB | tt | one-off, commit bfc48b8 |
+
+The startup runs at tt and ff_cold and the 16 startup samples were still running, and the
+power, S11, model and fault runs had not started, when this was written; the same rows met at
+every corner in the one-off run on the tree of commit bfc48b8 (`out` 3.1 to 6.3 mV, nodes 0.2 to
+2.5 mV).
 
 Chosen codes and eye figures of the same run:
 
@@ -63,12 +86,13 @@ the static one, because PDBUF's load gate resistor, which the bandwidth at ss_co
 most there; the pair is chosen from the static map, as the specification prescribes, and the gap
 is listed with the design targets that are not met (signoff/pending).
 
-MODEL_TEXT
-
 The drawn blocks alone (`signoff run signoff/sawlm_layout.toml`, same CI run) pass DRC with no
 violation and match LVS, and the run ends in SIGNOFF PASS. PDBUF alone reaches 5.76 GHz at
 ss_cold against the 5.6 GHz stage pole that the plan budgets, the PGA alone gives 6.37 mApp at
-ss_cold (at least 5), and the planted layout fault is caught by LVS. FAULT_TEXT
+ss_cold (at least 5), and the planted layout fault is caught by LVS. The second planted circuit fault now drops a
+digit from SIGBUF's load NMOS width; on a patched copy of an earlier tree (schematics, before PDBUF's second pass) it read 1.81 GHz at ss_cold
+in the bandwidth row, and the model testbench's fitted sigbuf_gain moved from -1.20 to -2.13 with
+rlm_error 0.135. The CMFB fault's patch still applies; its run was not seen in this session.
 
 The PRBS7 eye at tt of the same run, drawn from its record by `python3 -m sawlm.plot` (`make eye`
 runs the testbench and draws it again):
@@ -140,8 +164,8 @@ that a modulation proportional to the code would need. It then picks the alpha a
 the four static optical levels. The inner levels' shares ES1 and ES2 follow a quadratic in the two
 codes closely, so the search runs a 3 x 3 grid at codes 0, 4 and 7, fits the quadratic, runs the
 four pairs with the best predicted RLM, and refits until the best predicted pair has been run,
-usually 13 pairs (`SAWLM_SEARCH=grid` runs the older grid and hill climb, `SAWLM_SEARCH=full` all
-64). The answer is always a pair that was simulated. A static level is read from quasi-static holds of 1 ns in the order 1, 3, 0, 2, 2, 0, 3, 1,
+usually 13 pairs (`SAWLM_SEARCH=full` runs all 64, for one-off maps). The testbench writes a line
+to `progress.log` in its run folder after each step, which `make eye` shows as it runs. The answer is always a pair that was simulated. A static level is read from quasi-static holds of 1 ns in the order 1, 3, 0, 2, 2, 0, 3, 1,
 and each level is the mean of its two holds, which cancels CMFB's slow drift. One PRBS7 PAM-4
 transient at 4 GBd then runs at that pair and the extractor reports RLM (IEEE 802.3 clause
 120D.3.2), the inner-eye height and the symbol errors. The eye testbench writes its static map of the

@@ -279,7 +279,7 @@ The extracted PDBUF has 302 transistors, one for each finger, against 63 devices
 schematic, and the extracted PGA has 360. The eye testbench with its default search of all 64
 code pairs simulated 21 pairs in 21 minutes at tt on one core, so it would need about 70 minutes
 against its 30-minute limit. Those runs were stopped. The eye at tt and ss_cold was then run
-with the coordinate search (`SAWLM_SEARCH=coordinate signoff sim signoff/sawlm.toml eye
+with the coordinate search, since removed (`SAWLM_SEARCH=coordinate signoff sim signoff/sawlm.toml eye
 --corner tt --samples 0 --out build/signoff/pdlayout-eye-tt -j 1`, and the same at ss_cold).
 
 Both coordinate-search eye runs were still in their second round of the pair search 19 minutes
