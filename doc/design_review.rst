@@ -407,4 +407,6 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - The eye testbench writes a line to progress.log in its run folder after each step
        (bias, pga code, pairs, PRBS7 record), and `make eye` follows it.
      - `make eye` on a clean clone.
-     - fixed: the lines appear as each step ends (run on the working tree, tt)
+     - fixed: `make eye` on the working tree of this change (not a clean clone) showed the bias
+       line 2 min 14 s after the testbench started and the pga line 1 min 34 s later, each as
+       its step ended, with other runs sharing the cores
