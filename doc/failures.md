@@ -873,3 +873,14 @@ read PRBS7 RLM 0.976 against its static 0.977.
 | 7, 0 | 2.231, 2.969, 3.614, 4.581 | 0.371 | 0.177 | 0.532 |
 | 7, 4 | 1.773, 2.727, 3.884, 5.194 | 0.442 | 0.234 | 0.673 |
 | 7, 7 | 1.558, 2.603, 4.031, 5.492 | 0.469 | 0.257 | 0.594 |
+
+### 8. Model agreement with the raised load gate resistor (miss, listed)
+
+The model testbench at tt read rlm_error 0.012 (model 0.967 against transistors 0.979) on the
+tree of commit bfc48b8, with PDBUF's load gate resistor at 150 ohm, and 0.0273 on the final tree
+with 230 ohm (model 0.965 against transistors 0.938 at the model's own trim, alpha 3, beta 3,
+pga 11; one-off run, `signoff sim signoff/sawlm.toml model --corner tt --samples 0`). The eye
+testbench reads 0.982 at its own pair (3, 4), so the transistors' record at (3, 3) is the one that
+falls, the same overshoot of the outer levels that attempt 6 describes, which the model's
+second-order PDBUF response does not follow. No attempt was made in this work; the row is listed
+with its figure.
