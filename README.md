@@ -61,8 +61,8 @@ ss_cold is the headroom corner: slow and cold at the lowest supply.
 | Self-biased nodes, change after 1 us | at most 10 mV | 2.50 mV | ss_cold (ss_cold and ss_hot read) | CI |
 | Lowest `out` in every start-up case (project row) | at least -0.3 V | -0.295 V | ss_cold (ss_cold and ss_hot read) | CI |
 | Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | one-off, commit bfc48b8 |
-| Model RLM minus transistor RLM | at most 0.02 | MODEL_ERR | tt | MODEL_RUN |
-| RLM at 6 GBd (model, stretch) | at least 0.95 | MODEL_6G | tt | MODEL_RUN |
+| Model RLM minus transistor RLM | at most 0.02 | 0.0273, missed and listed | tt | one-off, tree of commit 22e0ab0 |
+| RLM at 6 GBd (model, stretch) | at least 0.95 | 0.950 | tt | one-off, tree of commit 22e0ab0 |
 | Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.8 dB | tt | one-off, commit bfc48b8 |
 
 The startup runs at tt and ff_cold and the 16 startup samples were still running, and the

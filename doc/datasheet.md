@@ -68,32 +68,29 @@ after 450 ns (design failure notes, D3).
 
 ## Results
 
-The table gives every row of the specification, from the CI run of commit 2246f22 (`.ci/run` on
-a clean clone, `signoff run signoff/sawlm.toml`, which ends in SIGNOFF PASS). PDBUF and the PGA are
-simulated from their extracted layouts (capacitance only), and the termination, SIGBUF and CMFB
-from their schematics with junction areas and estimated wire loads. The model rows come from the
-model testbench of the same run. Mismatch rows run 8 or 16 fixed-seed samples at tt.
+The table gives every row of the specification on the drawn core at the four corners, with ss_cold
+at 1.08 V. The eye, ac, imod, loop and startup figures at ss_cold and ss_hot come from the CI run
+of commit 22e0ab0, whose other runs had not ended when this was written; the rest come from the
+one-off runs named. PDBUF and the PGA are simulated from their extracted layouts (capacitance
+only), and the reference, termination, SIGBUF and CMFB from their schematics with junction areas
+and estimated wire loads. Mismatch rows run 8 or 16 fixed-seed samples at tt.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| Symbols misread, PRBS7 at 4 GBd | 0 | 0 | every corner | extracted core |
-| Optical RLM, 4 GBd PRBS7, after trim | at least 0.92 | 0.942 | ss_cold | extracted core |
-| Optical RLM, mismatch | at least 0.92 | 0.969 | tt, sample 5 | extracted core |
-| Smallest inner eye over mean level spacing | at least 55% | 91.5% | ff_cold | extracted core |
-| Smallest inner eye, mismatch | at least 55% | 91.9% | tt, sample 5 | extracted core |
-| Bandwidth, input to junction current | at least 2.8 GHz | 3.01 GHz | ss_cold | extracted core |
-| Modulation at pga 15, 6 mA mean | at least 5.0 mApp | 5.23 mApp | ss_hot | extracted core |
-| CMFB phase margin | at least 60 deg | 72.7 deg | ff_cold | extracted core |
-| `out` from VDD/2, 1 us after power-up | at most 30 mV | 11.2 mV | ff_cold | extracted core |
-| Same, mismatch | at most 30 mV | 8.3 mV | tt, sample 8 | extracted core |
-| Self-biased nodes, change after 1 us | at most 10 mV | 5.3 mV | ff_cold | extracted core |
-| Supply power, cathode supply excluded | at most 45 mW | 24.3 mW | tt | extracted core |
-| Model RLM minus transistor RLM | at most 0.02 | 0.0062 | tt | model and extracted core |
-| RLM at 6 GBd (stretch) | at least 0.95 | 0.960 | tt | model |
-| Input S11 up to 4 GHz (stretch) | at most -10 dB | -11.0 dB | tt | extracted core |
-
-The bandwidth row is set at slow process and -10 C. At ss_hot (1.08 V, 85 C), the modulation
-condition, the bandwidth is 2.30 GHz, which the row does not judge (Datasheet curves).
+| Symbols misread, PRBS7 at 4 GBd | 0 | 0 | every corner and sample | CI |
+| Optical RLM, 4 GBd PRBS7, after trim | at least 0.92 | 0.944 | ff_cold | CI |
+| Optical RLM, mismatch | at least 0.92 | 0.958 | tt, sample 3 | CI |
+| Smallest inner eye over mean level spacing | at least 55% | 89.7% | ff_cold | CI |
+| Smallest inner eye, mismatch | at least 55% | 89.8% | tt, sample 1 | CI |
+| Bandwidth, input to junction current | at least 2.8 GHz | 2.91 GHz | ss_cold | CI |
+| Modulation at pga 15, 6 mA mean | at least 5.0 mApp | 5.93 mApp | ss_hot | CI |
+| CMFB phase margin | at least 60 deg | 72.7 deg | ff_cold | CI |
+| `out` from VDD/2, 1 us after power-up | at most 30 mV | 6.3 mV | ff_cold | CI (four corners) |
+| Self-biased nodes, change after 1 us | at most 10 mV | 2.5 mV | ss_cold | CI (four corners) |
+| Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | one-off, commit bfc48b8 |
+| Model RLM minus transistor RLM | at most 0.02 | 0.0273 (missed, listed) | tt | one-off, commit 22e0ab0 |
+| RLM at 6 GBd (stretch) | at least 0.95 | 0.950 | tt | one-off, commit 22e0ab0 |
+| Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.8 dB | tt | one-off, commit bfc48b8 |
 
 ## Trim
 
@@ -215,4 +212,5 @@ below says otherwise.
 | PDBUF gate bias rule (review P1) | W follows the reference's NMOS overdrive, 47 to 67 mV at beta 4, not held in volts |
 | Static choice against PRBS7 (review R3) | ff_cold 0.944 in PRBS7 against 0.983 static, below the 0.95 design target |
 | Input S11 (stretch) | -6.8 dB at tt against -10 dB, since SIGBUF was widened for the ss_cold bandwidth |
+| Model RLM against the transistors | 0.0273 at tt against 0.02, with PDBUF's 230 ohm load gate resistor |
 | Crossing ff, 1.32 V, -10 C with wcs passives | PRBS7 RLM 0.858 against 0.92, static 0.984 (Crossings) |
