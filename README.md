@@ -37,8 +37,8 @@ VCSEL's mean current, so the PGA carries only the modulation.
 
 The figures below come from the CI run of commit 22e0ab0 (`.ci/run` in a clean clone with an empty
 HOME on 2026-12-21, 8 cores), from the runs of its `signoff run signoff/sawlm.toml` that had ended
-when this was written: every eye run, the ac, imod and loop runs and the startup runs at ss_cold
-and ss_hot. Power, S11 and the model rows come from one-off `signoff sim` runs on the trees named
+when this was written: every eye run, the ac, imod and loop runs and the startup runs at the four
+corners. Power, S11 and the model rows come from one-off `signoff sim` runs on the trees named
 in the table, which carry the same circuit but for PDBUF's load gate resistor (150 ohm on the tree
 of commit bfc48b8, 230 ohm since). The run's own table and verdict were not seen before this was
 committed. PDBUF and the PGA were simulated from their extracted layouts (capacitance only), and
@@ -57,18 +57,17 @@ ss_cold is the headroom corner: slow and cold at the lowest supply.
 | Bandwidth, input to junction current | at least 2.8 GHz | 2.91 GHz | ss_cold | CI |
 | Modulation at the top PGA code, 6 mA mean | at least 5 mApp | 5.93 mApp | ss_hot | CI |
 | CMFB phase margin | at least 60 deg | 72.7 deg | ff_cold | CI |
-| `out` from VDD/2, from 1 us after power-up | at most 30 mV | 4.75 mV | ss_cold (ss_cold and ss_hot read) | CI |
-| Self-biased nodes, change after 1 us | at most 10 mV | 2.50 mV | ss_cold (ss_cold and ss_hot read) | CI |
-| Lowest `out` in every start-up case (project row) | at least -0.3 V | -0.295 V | ss_cold (ss_cold and ss_hot read) | CI |
+| `out` from VDD/2, from 1 us after power-up | at most 30 mV | 6.27 mV | ff_cold | CI |
+| Self-biased nodes, change after 1 us | at most 10 mV | 2.50 mV | ss_cold | CI |
+| Lowest `out` in every start-up case (project row) | at least -0.3 V | -0.295 V | ss_cold | CI |
 | Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | one-off, commit bfc48b8 |
 | Model RLM minus transistor RLM | at most 0.02 | 0.0273, missed and listed | tt | one-off, tree of commit 22e0ab0 |
 | RLM at 6 GBd (model, stretch) | at least 0.95 | 0.950 | tt | one-off, tree of commit 22e0ab0 |
 | Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.8 dB | tt | one-off, commit bfc48b8 |
 
-The startup runs at tt and ff_cold and the 16 startup samples were still running, and the
-power, S11, model and fault runs had not started, when this was written; the same rows met at
-every corner in the one-off run on the tree of commit bfc48b8 (`out` 3.1 to 6.3 mV, nodes 0.2 to
-2.5 mV).
+The 16 startup samples were still running, and the power, S11, model and fault runs had not
+started, when this was written. The model row, 0.0273 against 0.02, is listed in signoff/pending
+with its cause (design failure notes).
 
 Chosen codes and eye figures of the same run:
 
