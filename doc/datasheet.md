@@ -133,20 +133,22 @@ The response from the 50 ohm source to the VCSEL junction current at pga 15, rel
 
 ## Power
 
-Supply current of each block at tt at its idle point, each block on a supply of its own (model
-testbench of the CI run of commit 2246f22, term 2, alpha 4, beta 3, pga 10):
+Supply current of each block at tt at its idle point, each block on a supply of its own (one-off
+model testbench run on the tree of commit 22e0ab0, term 2, alpha 3, beta 3, pga 11):
 
 | Block | Current |
 |---|---|
-| Termination | 0.96 mA |
-| SIGBUF | 2.84 mA |
-| PDBUF | 3.69 mA |
-| PGA, through current | 1.55 mA |
+| Reference (sawlm_bias) | 0.26 mA |
+| Termination | 1.14 mA |
+| SIGBUF | 4.41 mA |
+| PDBUF | 3.09 mA |
+| PGA, through current | 1.03 mA |
 | CMFB amplifier, bias and divider | 0.93 mA |
 | VCSEL mean current, through CMFB and the PGA | 6.0 mA |
 
-The power testbench reads 24.3 mW from vdd at tt over 127 PRBS7 symbols at pga 15 and beta 7
-(same CI run), against 45 mW.
+The power testbench read 26.9 mW from vdd at tt over 127 PRBS7 symbols at pga 15 and beta 7
+(one-off run on the tree of commit bfc48b8), against 45 mW, and 32.8 mW at ff_cold, 1.22 times
+tt, within the plan's 1.5 times.
 
 ## Behavioural model
 
