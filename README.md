@@ -65,8 +65,9 @@ ss_cold is the headroom corner: slow and cold at the lowest supply.
 | RLM at 6 GBd (model, stretch) | at least 0.95 | 0.950 | tt | one-off, tree of commit 22e0ab0 |
 | Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.8 dB | tt | one-off, commit bfc48b8 |
 
-The 16 startup samples were still running, and the power, S11, model and fault runs had not
-started, when this was written. The model row, 0.0273 against 0.02, is listed in signoff/pending
+Eleven of the 16 startup samples were still running (the first five read 2.7 to 5.3 mV at `out`
+and 0.5 to 2.3 mV on the nodes), and the power, S11, model and fault runs had not started, when
+this was written. The model row, 0.0273 against 0.02, is listed in signoff/pending
 with its cause (design failure notes).
 
 Chosen codes and eye figures of the same run:
