@@ -313,6 +313,16 @@ for name, (plate, bottom, size) in CAPACITORS.items():
 rect(top, "metal5", cap_x, gap_y - 0.6, cap_x + min(size for _, _, size in CAPACITORS.values()), gap_y + 0.6)
 label(top, "in", "metal5", cap_x + 1.0, gap_y - 0.6, cap_x + 20.0, gap_y + 0.6)
 
+def drop_to_track(net, row, point):
+    """A resistor contact dropped on metal5 to its net's track in a row; the track reaches it."""
+    track = row_track(net, row)
+    stack(top, point.x, point.y, 1, 5)
+    rect(top, "metal5", point.x - 0.3, track[0] - 0.3, point.x + 0.3, point.y + 0.3)
+    rect(top, "via4", point.x - 0.095, track[0] - 0.095, point.x + 0.095, track[0] + 0.095)
+    tracks[net] = [(y, min(x1, point.x), max(x2, point.x)) if (y, x1, x2) == track else (y, x1, x2)
+                   for y, x1, x2 in tracks[net]]
+
+
 # load MIM above the load PMOS, its series resistor standing between the row and the MIM
 # The resistor's lower contact drops on a metal5 jog to the lgate track, and its upper contact
 # rises into the MIM's bottom plate. The top plate reaches out's track on the left.
@@ -323,12 +333,7 @@ series_y = row_spans[3][1] + 1.5
 place(top, series, series_x, series_y)
 pads = contacts(series, pya.DTrans(pya.DVector(series_x, series_y)))
 lower, upper = pads[0].center(), pads[-1].center()
-stack(top, lower.x, lower.y, 1, 5)
-lgate_track = row_track("lgate", 3)
-rect(top, "metal5", lower.x - 0.3, lgate_track[0] - 0.3, lower.x + 0.3, lower.y + 0.3)
-rect(top, "via4", lower.x - 0.095, lgate_track[0] - 0.095, lower.x + 0.095, lgate_track[0] + 0.095)
-tracks["lgate"] = [(y, min(x1, lower.x), max(x2, lower.x)) if (y, x1, x2) == lgate_track else (y, x1, x2)
-                   for y, x1, x2 in tracks["lgate"]]
+drop_to_track("lgate", 3, lower)
 load_y = upper.y + 1.5
 stack(top, upper.x, upper.y, 1, 5)
 rect(top, "metal5", upper.x - 0.3, upper.y - 0.3, upper.x + 0.3, load_y + 1.0)
@@ -345,12 +350,7 @@ gate_x = out_jog - 5.0
 place(top, gate_resistor, gate_x, series_y)
 pads = contacts(gate_resistor, pya.DTrans(pya.DVector(gate_x, series_y)))
 lower, upper = pads[0].center(), pads[-1].center()
-stack(top, lower.x, lower.y, 1, 5)
-gate_track = row_track("gate", 2)
-rect(top, "metal5", lower.x - 0.3, gate_track[0] - 0.3, lower.x + 0.3, lower.y + 0.3)
-rect(top, "via4", lower.x - 0.095, gate_track[0] - 0.095, lower.x + 0.095, gate_track[0] + 0.095)
-tracks["gate"] = [(y, min(x1, lower.x), max(x2, lower.x)) if (y, x1, x2) == gate_track else (y, x1, x2)
-                  for y, x1, x2 in tracks["gate"]]
+drop_to_track("gate", 2, lower)
 stack(top, upper.x, upper.y, 1, 5)
 rect(top, "metal5", upper.x - 0.3, upper.y - 0.3, out_jog + 0.3, upper.y + 0.3)
 
