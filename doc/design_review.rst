@@ -325,8 +325,10 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - startup bench at ss_cold and ff_cold with the board capacitor discharged (bias_error_mv
        covers `in` and n1); the ss 1.20 V -10 C crossing.
      - fixed: a charger holds `in` at the DC of a replica of the termination's fixed part for about
-       0.6 us after power-up, then turns off for good; bias_error_mv 2.5 mV at ss_cold and at
-       most 6.3 mV over the corners (drawn core, one-off run on the tree of commit bfc48b8)
+       0.8 us after power-up, then turns off for good. The hold is now linear (a hold switched by
+       logic cycled for the whole 0.8 us and cost the CI 20 minutes a startup run; design failure
+       notes); bias_error_mv 7.46 mV at ss_cold and 1.28 mV at tt on the drawn core (one-off runs
+       of this work), the CI run's figures in the README
    * - H7
      - n2 sits at the NMOS Vgs, 0.611 V at ss_cold, so 450 mVpp at n2 leaves the driver PMOS
        0.244 V of Vsd at the top of the swing, where it loses 26% of its current against 15% for

@@ -15,7 +15,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     input pga3, pga2, pga1, pga0;
     electrical in, out, term2, term1, term0, alpha2, alpha1, alpha0;
     electrical beta2, beta1, beta0, pga3, pga2, pga1, pga0, vdd, vss;
-    electrical sig, sig_state, sig_rate, coupled, pd, pd_state, pd_rate, sense;
+    electrical sig_lp, sig, sig_state, sig_rate, coupled, pd, pd_state, pd_rate, pga_lp, sense;
 
     // termination: current into in, a cubic in (V(in) - in_ref_v),
     // the fixed part plus one term per code bit
@@ -39,7 +39,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     (* units="A/V^2" *) parameter real term_bit2_c2_a_v2 = 0.0;
     (* units="A/V^3" *) parameter real term_bit2_c3_a_v3 = 0.0;
 
-    // SIGBUF: V(sig) in volts, a quintic in (V(in) - in_ref_v)
+    // SIGBUF: V(sig) in volts, a quintic in V(in) less its low-pass
     (* units="V" *) parameter real sigbuf_c0_v = 0.6;
     (* units="V/V" *) parameter real sigbuf_c1_v_v = -1.0;
     (* units="1/V" *) parameter real sigbuf_c2_1_v = 0.0;
@@ -47,6 +47,8 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     (* units="1/V^3" *) parameter real sigbuf_c4_1_v3 = 0.0;
     (* units="1/V^4" *) parameter real sigbuf_c5_1_v4 = 0.0;
     // its response, (1 + zero s) / (1 + pole_sum s + pole_product s^2)
+    // SIGBUF's driver gates are coupled from in, so it sees V(in) less its low-pass
+    (* units="s" *) parameter real sigbuf_coupling_tau_s = 1e-7 from (0:inf);
     (* units="s" *) parameter real sigbuf_zero_s = 0.0;
     (* units="s" *) parameter real sigbuf_pole_sum_s = 1e-11 from (0:inf);
     (* units="s^2" *) parameter real sigbuf_pole_product_s2 = 1e-23 from [0:inf);
@@ -115,10 +117,17 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     (* units="s" *) parameter real pdbuf_pole_sum_s = 1e-11 from (0:inf);
     (* units="s^2" *) parameter real pdbuf_pole_product_s2 = 1e-23 from [0:inf);
 
-    // PGA: current into out at pga 15, a quintic in (V(pd) - pga_ref_v) times
-    // a quadratic in (V(out) - V(vdd)/2), scaled by the units that the code turns on
+    // PGA: current into out at pga 15, a quintic in the swing of V(pd) about its low-pass
+    // (the PMOS gates are coupled) times a quadratic in (V(out) - V(vdd)/2), plus the NMOS
+    // gates' share of the low-pass's offset from pga_ref_v (a quadratic in the swing),
+    // scaled by the units that the code turns on
     (* units="V" *) parameter real pga_ref_v = 0.6;
     (* units="V" *) parameter real pga_range_v = 0.3 from (0:inf);
+    (* units="s" *) parameter real pga_coupling_tau_s = 1e-7 from (0:inf);
+    (* units="V" *) parameter real pga_shift_range_v = 0.02 from (0:inf);
+    (* units="A/V" *) parameter real pga_shift_c0_a_v = 0.0;
+    (* units="A/V^2" *) parameter real pga_shift_c1_a_v2 = 0.0;
+    (* units="A/V^3" *) parameter real pga_shift_c2_a_v3 = 0.0;
     (* units="V" *) parameter real out_range_v = 0.3 from (0:inf);
     (* units="A" *) parameter real pga_x0_y0_a = 0.0;
     (* units="A/V" *) parameter real pga_x1_y0_a_v = 0.0;
@@ -156,7 +165,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     // supply current besides the PGA and CMFB output currents
     (* units="A" *) parameter real vdd_i_a = 0.0;
 
-    real x, xin, xpd, xout, half, vsupply;
+    real x, xin, xsig, xpd, xout, shift, half, vsupply;
     real term_code0, term_code1, term_code2, alpha, beta;
     real pga_on, i_term, v_sig, v_pd, i_pga, i_cmfb;
     real wa0, wa4, wa7, wb0, wb4, wb7;
@@ -230,7 +239,10 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
         I(in, vss) <+ i_term + in_c_f * ddt(V(in, vss));
 
         // SIGBUF, its static transfer and response
-        v_sig = poly5(xin, sigbuf_c0_v, sigbuf_c1_v_v, sigbuf_c2_1_v, sigbuf_c3_1_v2, sigbuf_c4_1_v3, sigbuf_c5_1_v4);
+        I(sig_lp, vss) <+ V(sig_lp, vss) - V(in, vss);
+        I(sig_lp, vss) <+ sigbuf_coupling_tau_s * ddt(V(sig_lp, vss));
+        xsig = held(V(in, sig_lp), in_range_v);
+        v_sig = poly5(xsig, sigbuf_c0_v, sigbuf_c1_v_v, sigbuf_c2_1_v, sigbuf_c3_1_v2, sigbuf_c4_1_v3, sigbuf_c5_1_v4);
         // the states are held in volts: V(sig_rate) is pole_sum times the state's slope
         I(sig_state, vss) <+ sigbuf_pole_sum_s * ddt(V(sig_state, vss)) - V(sig_rate, vss);
         I(sig_rate, vss) <+ sigbuf_pole_product_s2 / sigbuf_pole_sum_s * ddt(V(sig_rate, vss))
@@ -268,12 +280,16 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
         I(pd, vss) <+ V(pd, vss) - V(pd_state, vss) - pdbuf_zero_s / pdbuf_pole_sum_s * V(pd_rate, vss);
 
         // PGA transconductance and output conductance
-        x = held(V(pd, vss) - pga_ref_v, pga_range_v);
+        I(pga_lp, vss) <+ V(pga_lp, vss) - V(pd, vss);
+        I(pga_lp, vss) <+ pga_coupling_tau_s * ddt(V(pga_lp, vss));
+        x = held(V(pd, pga_lp), pga_range_v);
+        shift = held(V(pga_lp, vss) - pga_ref_v, pga_shift_range_v);
         xout = held(V(out, vss) - half, out_range_v);
         y0 = poly5(x, pga_x0_y0_a, pga_x1_y0_a_v, pga_x2_y0_a_v2, pga_x3_y0_a_v3, pga_x4_y0_a_v4, pga_x5_y0_a_v5);
         y1 = poly5(x, pga_x0_y1_a_v, pga_x1_y1_a_v2, pga_x2_y1_a_v3, pga_x3_y1_a_v4, pga_x4_y1_a_v5, pga_x5_y1_a_v6);
         y2 = poly5(x, pga_x0_y2_a_v2, pga_x1_y2_a_v3, pga_x2_y2_a_v4, pga_x3_y2_a_v5, pga_x4_y2_a_v6, pga_x5_y2_a_v7);
-        i_pga = pga_on / 15.0 * (y0 + xout * (y1 + xout * y2));
+        i_pga = pga_on / 15.0 * (y0 + xout * (y1 + xout * y2)
+                + shift * (pga_shift_c0_a_v + x * (pga_shift_c1_a_v2 + x * pga_shift_c2_a_v3)));
 
         // CMFB mean current, falling as the sensed out rises
         I(sense, vss) <+ V(sense, vss) - V(out, vss);

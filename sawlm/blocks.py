@@ -23,6 +23,8 @@ LEVELS = 9
 OUT_RANGE = 0.25
 PGA_STEPS = 11
 PGA_LEVELS = 15
+# offset of the PGA's input DC from its reference, either way, for the NMOS gates' share
+PGA_SHIFT = 0.015
 CMFB_RANGE = 0.1
 CMFB_SPREAD = 0.01
 SPOT = 2e9
@@ -112,6 +114,9 @@ class Fitter:
         self.deck("chain", body + [f"vin in 0 dc {in_ref:.6f} ac 1 pwl({source})"], control)
         freq, values = self.read("ac_chain", 5)
         sig_coupling, _ = fit.corners(freq, np.abs(values[0] + 1j * values[1]), "SIGBUF response", 1e8)
+        if sig_coupling is None:
+            raise fit.FitError("SIGBUF response shows no coupling high-pass above 10 kHz")
+        self.parameters["sigbuf_coupling_tau_s"] = fit.tau(sig_coupling)
 
         # termination: current into in, bit-linear in the code
         holds = {}
@@ -137,7 +142,7 @@ class Fitter:
 
         # SIGBUF static transfer against the swing that its coupled gates see
         time, values = holds[MID]
-        swing = values[0] - (fit.low_pass(time, values[0], fit.tau(sig_coupling)) if sig_coupling else in_ref)
+        swing = values[0] - fit.low_pass(time, values[0], fit.tau(sig_coupling))
         x, y = fit.hold_points(time, swing, values[2], HOLD, HOLD, order)
         coefficients = fit.polynomial(x, y, 5, "SIGBUF transfer", slope=-1)
         for power, unit in enumerate(("v", "v_v", "1_v", "1_v2", "1_v3", "1_v4")):
@@ -221,22 +226,38 @@ class Fitter:
     def pga(self, low, high):
         """PGA alone: output current against its input and its output voltage.
 
-        The unit PMOS gates are coupled from the input, so the current is read from quasi-static
-        holds of the input at each output voltage.
+        The unit PMOS gates are coupled from the input and the NMOS gates are not, so the
+        current is read from quasi-static holds of the input about a settled start, at each
+        output voltage, and again about starts PGA_SHIFT either side, which give the NMOS
+        gates' share of an offset of the input's DC. The coupling's time constant is read
+        where the transconductance is halfway between its value at DC (NMOS alone) and above
+        the coupling corner.
         """
         margin = 0.05
         low, high = low - margin, high + margin
-        reference = (low + high) / 2
+        # about the mean idle output of PDBUF over the grid, where the input's DC sits
+        reference = float(np.mean([self.parameters[f"pdbuf_a{alpha}_b{beta}_c0_v"] for alpha in GRID for beta in GRID]))
         order, source, stop = self.staircase(reference, np.linspace(low, high, PGA_LEVELS))
         body = self.code_sources(0, 0, 0, 15) + [
             ".csparam vsupply={vdd}", BIAS, "xpga pin pout pga3 pga2 pga1 pga0 vbn vbp vdd 0 sawlm_pga",
-            f"vpin pin 0 dc {reference:.6f} pwl({source})", "vpout pout 0 dc {vdd/2}"]
-        control = []
+            f"vpin pin 0 dc {reference:.6f} ac 1 pwl({source})", "vpout pout 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})"]
+        control = ["ac dec 20 10k 100meg", "let transconductance = real(i(vpout) / v(pin))",
+                   f"wrdata {self.prefix}pga_ac.dat transconductance"]
+        for sign in (-1, 1):
+            start = reference + sign * PGA_SHIFT
+            _, shifted, _ = self.staircase(start, start - reference + np.linspace(low, high, PGA_LEVELS))
+            control += [f"alter vpin dc = {start:.6f}", f"alter @vpin[pwl] = [ {shifted} ]",
+                        f"tran {HOLD_STEP} {stop:.6g}", f"wrdata {self.prefix}pga_shift{sign:+d}.dat v(pin) i(vpout)"]
+        control += [f"alter vpin dc = {reference:.6f}", f"alter @vpin[pwl] = [ {source} ]"]
+        # out settles at VDD/2, where the CMFB holds its mean, and steps with the first hold, so
+        # that the PMOS gates see its swing through their drain capacitance as they do in the chain
         outs = np.linspace(-OUT_RANGE, OUT_RANGE, PGA_STEPS)
+        half = self.vdd / 2
         for index, out in enumerate(outs):
-            control += [f"alter vpout dc = {self.vdd / 2 + out:.6f}", f"tran {HOLD_STEP} {stop:.6g}",
+            control += [f"alter @vpout[pwl] = [ 0 {half:.6f} {HOLD:.6g} {half:.6f} {HOLD + 40e-12:.6g} {half + out:.6f}"
+                        f" {stop:.6g} {half + out:.6f} ]", f"tran {HOLD_STEP} {stop:.6g}",
                         f"wrdata {self.prefix}pga_y{index}.dat v(pin) i(vpout)"]
-        control += [f"alter vpout dc = {self.vdd / 2:.6f}"]
+        control += [f"alter @vpout[pwl] = [ 0 {half:.6f} {stop:.6g} {half:.6f} ]"]
         for code in (1, 2, 4, 8, 0):
             control += self.code_alters("pga", code, 4)
             control += [f"tran {HOLD_STEP} {stop:.6g}", f"wrdata {self.prefix}pga_code{code}.dat v(pin) i(vpout)"]
@@ -258,8 +279,22 @@ class Fitter:
             for j in range(3):
                 unit = "a" if i + j == 0 else ("a_v" if i + j == 1 else f"a_v{i + j}")
                 self.parameters[f"pga_x{i}_y{j}_{unit}"] = float(surface[i][j])
-        self.parameters.update(pga_ref_v=reference, pga_range_v=(high - low) / 2, out_range_v=OUT_RANGE)
+        self.parameters.update(pga_ref_v=reference, pga_range_v=max(high - reference, reference - low),
+                               out_range_v=OUT_RANGE, pga_shift_range_v=PGA_SHIFT)
         self.figures["pga_fit_error_ua"] = error * 1e6
+
+        # the NMOS gates' share of an input DC offset, against the swing
+        (volts_low, low_current), (volts_high, high_current) = (holds(f"pga_shift{sign:+d}") for sign in (-1, 1))
+        swing = (volts_low - (reference - PGA_SHIFT) + volts_high - (reference + PGA_SHIFT)) / 2
+        shift = fit.polynomial(swing, (high_current - low_current) / (2 * PGA_SHIFT), 2, "PGA offset share")
+        for power, unit in enumerate(("a_v", "a_v2", "a_v3")):
+            self.parameters[f"pga_shift_c{power}_{unit}"] = float(shift[power])
+        self.figures["pga_shift_gm_ms"] = float(shift[0]) * 1e3
+        freq, values = self.read("pga_ac", 1)
+        lowest, top = values[0][0], values[0][-1]
+        corner = fit.crossing(np.log(freq), (values[0] - lowest) / (top - lowest), 0.5, "PGA coupling")
+        self.parameters["pga_coupling_tau_s"] = fit.tau(math.exp(corner))
+        self.figures["pga_coupling_corner_mhz"] = math.exp(corner) / 1e6
 
         # units of each code bit, from the transconductance over the holds
         volts, leak = holds("pga_code0")

@@ -51,42 +51,43 @@ xw2p s2p term2_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
 
 * power-up charger
 * The board capacitor must charge to the DC of in within a few hundred ns, which the
-* termination's own current does at about 0.5 V/us. For about 0.5 us after power-up, xch
+* termination's own current does at about 0.5 V/us. For about 0.8 us after power-up, xch
 * holds in at the DC of a replica of the fixed part, so that the capacitor charges through the
 * source's 50 ohm alone. After that the charger is off for good, so data never reaches it.
-xch in chg vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; about 6 mA at in = 0.5 V, ss_cold
+* The hold is linear: the comparator's output drives xch's gate, so in settles on the replica
+* within tens of ns. A charger switched by logic held in in a 170 mV limit cycle of about 3 ns
+* for the whole 0.5 us, and took ten times the simulation steps (design failure notes).
+xch in cout vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; about 8 mA at in = 0.5 V, ss_cold
 
 * replica of the fixed part, a quarter of it
 xrn rep rep vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 4 um fingers like xfn
 xrp rep rep vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrs rep vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
-* timer, about 0.6 us
-xrt1 vdd t1 vss rppd w=0.5u l=300u ; 150 kohm
-xrt2 t1 timer vss rppd w=0.5u l=300u
+* timer, about 0.8 us: at ss_cold in reaches the replica near 0.45 us, and the board capacitor
+* then charges through the source's 50 ohm with a time constant of 110 ns
+xrt1 vdd t1 vss rppd w=0.5u l=400u ; 200 kohm
+xrt2 t1 timer vss rppd w=0.5u l=400u
 xct timer vss cap_cmim w=36u l=36u ; 2 pF
 xtn armed timer vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtp armed timer vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* comparator of in against the replica
-* xrsense keeps the pair's gate off in at GHz. The threshold sits a few mV above the DC of in, so
-* the charger holds in there until the timer ends.
-xrsense in sense vss rppd w=0.5u l=40u ; 20 kohm, about 1 ns with the gate
+* amplifier of in against the replica
+* xrsense keeps the pair's gate off in at GHz: about 4 fF of in at 2 GHz. With the small gate
+* it is a pole near 1.5 GHz, well above the loop's unity gain.
+xrsense in sense vss rppd w=0.5u l=20u ; 10 kohm
 * The bleeds keep the mirror on, so that it recovers within ns after in has overshot.
 xcb tail vbn vss vss sg13_lv_nmos w=2u l=0.13u
-xc1 cmir sense tail vss sg13_lv_nmos w=8u l=1u ng=2
-xc2 cout rep tail vss sg13_lv_nmos w=8u l=1u ng=2
+xc1 cmir sense tail vss sg13_lv_nmos w=2u l=0.5u ; 1 um2, a few mV of offset against tens of mV of hold error
+xc2 cout rep tail vss sg13_lv_nmos w=2u l=0.5u
 xc3 cmir cmir vdd vdd sg13_lv_pmos w=4u l=1u
 xc4 cout cmir vdd vdd sg13_lv_pmos w=4u l=1u
 xbl1 cmir vbn vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbl2 cout vbn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi1n below cout vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi1p below cout vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-* charger on while armed and in below the replica
-xgn1 chg below gx vss sg13_lv_nmos w=4u l=0.13u
-xgn2 gx armed vss vss sg13_lv_nmos w=4u l=0.13u
-xgp1 chg below vdd vdd sg13_lv_pmos w=4u l=0.13u
-xgp2 chg armed vdd vdd sg13_lv_pmos w=4u l=0.13u
+* The dominant pole of the hold is at cout, with the unity gain near 150 MHz. The capacitor
+* goes to vdd, so a supply ramp leaves xch off; the pair slews it at about 50 V/us.
+xcc cout vdd cap_cmim w=18u l=18u ; 0.5 pF
+* charger off for good once the timer ends
+xpu cout armed vdd vdd sg13_lv_pmos w=2u l=0.13u ; holds cout within 0.1 V of vdd against the pair
 
 .ends sawlm_term

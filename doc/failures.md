@@ -874,13 +874,46 @@ read PRBS7 RLM 0.976 against its static 0.977.
 | 7, 4 | 1.773, 2.727, 3.884, 5.194 | 0.442 | 0.234 | 0.673 |
 | 7, 7 | 1.558, 2.603, 4.031, 5.492 | 0.469 | 0.257 | 0.594 |
 
-### 8. Model agreement with the raised load gate resistor (miss, listed)
+### 8. Model agreement with the coupled gates (fixed on the second attempt)
 
-The model testbench at tt read rlm_error 0.012 (model 0.967 against transistors 0.979) on the
-tree of commit bfc48b8, with PDBUF's load gate resistor at 150 ohm, and 0.0273 on the final tree
-with 230 ohm (model 0.965 against transistors 0.938 at the model's own trim, alpha 3, beta 3,
-pga 11; one-off run, `signoff sim signoff/sawlm.toml model --corner tt --samples 0`). The eye
-testbench reads 0.982 at its own pair (3, 4), so the transistors' record at (3, 3) is the one that
-falls, the same overshoot of the outer levels that attempt 6 describes, which the model's
-second-order PDBUF response does not follow. No attempt was made in this work; the row is listed
-with its figure.
+The model testbench at tt read rlm_error 0.012 on the tree of commit bfc48b8 and 0.0273 on the
+tree of commit 22e0ab0 (model 0.965 against transistors 0.938, at the model's own trim, alpha 3,
+beta 3, pga 11; `signoff sim signoff/sawlm.toml model --corner tt --samples 0`). Static holds of
+both at those codes (scratch decks in the run folder) showed that the gap was static, not
+dynamic: the transistors read static RLM 0.951 there and the model 0.981, with the model's two
+upper current steps 2 to 3% too large. The model's stages were fitted where the gates are
+coupled, but the model read two of them as if they were not.
+
+- Attempt 1, the PGA fitted about PDBUF's mean idle output instead of the middle of its range,
+  with the PMOS share of the input taken as the swing about a low-pass of it (the PGA's coupling,
+  read from its AC transconductance: a shelf from 14.8 mS at DC to 37.5 mS above 10 MHz, 2.7 MHz
+  between them) and the NMOS gates' share of a DC offset fitted from staircases 15 mV either side;
+  SIGBUF reading the swing of `in` about its own low-pass (both driver gates are coupled). A PGA
+  run alone from the chain's waveforms had shown that a 7.4 mV offset of its input DC moves its
+  gain by 2%. The model then chose the transistors' pair (3, 4), but read 0.954 against 0.981
+  (0.027), and 0.933 at 6 GBd: its current steps were now 4% too large.
+- Attempt 2: the cause was the PGA's output. Its PMOS gates float on their coupling resistors, so
+  the swing of `out` reaches them through their drain capacitance and takes back part of the
+  current; in the fit `out` was held at each level from the start, so the gates never saw it. The
+  PGA runs at each output voltage now settle with `out` at VDD/2, where the CMFB holds its mean,
+  and step it with the first hold. The run of this work read rlm_error 0.0102 (model 0.971
+  against transistors 0.981 at alpha 3, beta 4, pga 11) and rlm_6gbd 0.957; the static inner
+  shares now agree within 0.001 (ES1) and 0.003 (ES2) at eight pairs.
+
+### 9. The power-up charger's limit cycle (fixed, CI time)
+
+The CI run of commit 22e0ab0 took 6633 s, of which the startup runs took about 20 minutes each
+against 2 to 5 before this work. A scratch copy of the startup deck at tt (extracted PDBUF and
+PGA, `rusage` after the first case) spent 502 s on the first 2 us case: 6387 accepted and 2893
+rejected time points, nearly all in the first 400 ns. The termination's charger, switched by a
+comparator and logic, held `in` in a limit cycle of about 170 mV (0.56 to 0.73 V) and 3 ns for
+the whole hold, so the simulator followed every edge. The charger's gate is now driven by the
+comparator's own output, a linear hold with its dominant pole at that gate (0.5 pF), a smaller
+input pair behind 10 kohm and a wider charger (64 um). A first cut with 2 pF there slewed for
+200 ns and released `in` 15 mV low at ss_cold (bias_error_mv 21 to 24); the cut with 0.5 pF and
+the 0.6 us timer read 8.8 to 10.1 mV; with the timer at 0.8 us the drawn core reads 7.46 mV at
+ss_cold and 1.28 mV at tt (schematics: 0.21 at ff_cold, 3.8 at ss_hot), and the whole startup run
+takes 2 m 50 s at ss_cold (`signoff sim signoff/sawlm.toml startup --corner C --samples 0`).
+The first case now takes 719 time points. The bang-bang charger had read 2.5 mV at ss_cold; the
+linear one leaves `in` a few mV from its own DC when it lets go, which then settles through the
+board capacitor.

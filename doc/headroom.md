@@ -32,10 +32,11 @@ with steps of 76, 103 and 146 mV at ss_cold (design failure notes). The coupling
 window and far below the PRBS7 pattern's 31.5 MHz repetition.
 
 The termination keeps its diode-connected slices small, so that the spread over the corners fits
-the 3-bit code, and has a power-up charger. For about 0.6 us after power-up a comparator holds
+the 3-bit code, and has a power-up charger. For about 0.8 us after power-up an amplifier holds
 `in` at the DC of a quarter replica of the fixed part, so the discharged 2.2 nF board capacitor
 charges through the source's 50 ohm alone. After that the charger is off for good, so data never
-reaches it.
+reaches it. The hold is linear, with its dominant pole at the charger's gate; a charger switched
+by logic held `in` in a limit cycle for the whole hold (design failure notes).
 
 ## The reference
 
