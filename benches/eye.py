@@ -2,6 +2,7 @@
 """sawlm eye testbench: code trim, then one PRBS7 PAM-4 transient read by the eye extractor."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -71,6 +72,8 @@ def main():
         "pairs_simulated": count,
         "delay_ps": optical.delay * 1e12,
         "ngspice_runs": bench.runs,
+        # CPU time of this run's ngspice processes, which CI time is made of
+        "ngspice_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
     print_figures(figures)
     return 0
