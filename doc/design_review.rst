@@ -143,9 +143,9 @@ model's PDBUF fit, and the two cases C1 and C2 from a second reading of the plan
      - Cause found and recorded; the chosen pair compared with the PRBS7 RLM of its neighbours.
      - one-off neighbourhood run, recorded in the design failure notes.
      - open, listed: on the reference-biased core the chosen pair reads static and PRBS7 RLM
-       0.988 and 0.982 at tt, 0.977 and 0.976 at ss_cold and 0.990 and 0.993 at ss_hot, but 0.983
-       and 0.944 at ff_cold, where PDBUF's load gate resistor peaks most, and up to 0.026 apart
-       over the 8 tt samples (CI run of commit 22e0ab0; design failure notes)
+       0.988 and 0.987 at tt, 0.977 and 0.976 at ss_cold and 0.990 and 0.993 at ss_hot, but 0.984
+       and 0.945 at ff_cold, where PDBUF's load gate resistor peaks most, and up to 0.018 apart
+       over the 8 tt samples (CI run of commit 0710a46; design failure notes)
    * - R4
      - A start-up transient at ff_cold, pga 0, from 0 V stopped with 'timestep too small' in the
        VCSEL model.
@@ -199,7 +199,10 @@ model's PDBUF fit, and the two cases C1 and C2 from a second reading of the plan
      - model testbench at tt: fitted PDBUF gain at alpha 4 and beta 4 against the transistors'
        holds and AC gain; model_rlm.
      - met: slope at the idle point -0.703 against -0.701 from the AC run, secant over the outer
-       holds -0.7384 fitted and read; model_rlm 0.0062 (CI run of commit 2246f22)
+       holds -0.7384 fitted and read; model_rlm 0.0062 (CI run of commit 2246f22). Once SIGBUF's
+       and the PGA's PMOS gates were coupled too, the same held for them: the model reads both
+       against the swing about a low-pass, and the PGA fit steps `out` from VDD/2; model_rlm
+       0.0088 (CI run of commit 0710a46; design failure notes)
    * - C1
      - The startup bench named no codes. At pga 15 the board tail reaches `out` with a gain of
        about 3, and a 1 MHz loop leaves 25 to 37 mV at 1 us, so a bench at the eye code passes
@@ -327,8 +330,8 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - fixed: a charger holds `in` at the DC of a replica of the termination's fixed part for about
        0.8 us after power-up, then turns off for good. The hold is now linear (a hold switched by
        logic cycled for the whole 0.8 us and cost the CI 20 minutes a startup run; design failure
-       notes); bias_error_mv 7.46 mV at ss_cold and 1.28 mV at tt on the drawn core (one-off runs
-       of this work), the CI run's figures in the README
+       notes); bias_error_mv 7.51 mV at ss_cold and 0.20 to 3.6 mV at the other corners on the
+       drawn core (CI run of commit 0710a46)
    * - H7
      - n2 sits at the NMOS Vgs, 0.611 V at ss_cold, so 450 mVpp at n2 leaves the driver PMOS
        0.244 V of Vsd at the top of the swing, where it loses 26% of its current against 15% for

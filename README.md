@@ -35,64 +35,60 @@ VCSEL's mean current, so the PGA carries only the modulation.
 
 ## Results
 
-The figures below come from the CI run of commit 22e0ab0 (`.ci/run` in a clean clone with an empty
-HOME on 2026-12-21, 8 cores), from the runs of its `signoff run signoff/sawlm.toml` that had ended
-when this was written: every eye run, the ac, imod and loop runs and the startup runs at the four
-corners. Power, S11 and the model rows come from one-off `signoff sim` runs on the trees named
-in the table, which carry the same circuit but for PDBUF's load gate resistor (150 ohm on the tree
-of commit bfc48b8, 230 ohm since). The run's own table and verdict were not seen before this was
-committed. PDBUF and the PGA were simulated from their extracted layouts (capacitance only), and
-the reference, termination, SIGBUF and CMFB from their schematics with junction areas and
-estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V,
-85 C) and ff_cold (1.32 V, -10 C), and the mismatch rows run 8 or 16 fixed-seed samples at tt.
-ss_cold is the headroom corner: slow and cold at the lowest supply.
+The figures below come from the CI run of commit 0710a46 (`.ci/run` in a clean clone with an empty
+HOME on 2026-12-21, 8 cores), which took 1587 s and ended in SIGNOFF PASS for both
+configurations. The 12 eye runs took 101 CPU minutes of ngspice between them (433 to 658 s each,
+printed by the eye testbench as ngspice_cpu_s). PDBUF and the PGA were simulated from their
+extracted layouts (capacitance only), and the reference, termination, SIGBUF and CMFB from their
+schematics with junction areas and estimated wire loads. The corners are tt (1.20 V, 27 C),
+ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -10 C), and the mismatch rows
+run 8 or 16 fixed-seed samples at tt. ss_cold is the headroom corner: slow and cold at the lowest
+supply.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
 | PRBS7 symbols misread, every corner and sample | 0 | 0 | every corner and sample | CI |
-| Optical RLM, 4 GBd PRBS7, after code trim | at least 0.92 | 0.944 | ff_cold | CI |
-| Same, mismatch | at least 0.92 | 0.958 | tt sample 3 | CI |
-| Smallest inner eye over mean level spacing | at least 55% | 89.7% | ff_cold | CI |
-| Same, mismatch | at least 55% | 89.8% | tt sample 1 | CI |
+| Optical RLM, 4 GBd PRBS7, after code trim | at least 0.92 | 0.945 | ff_cold | CI |
+| Same, mismatch | at least 0.92 | 0.973 | tt sample 8 | CI |
+| Smallest inner eye over mean level spacing | at least 55% | 89.8% | ff_cold | CI |
+| Same, mismatch | at least 55% | 89.9% | tt sample 7 | CI |
 | Bandwidth, input to junction current | at least 2.8 GHz | 2.91 GHz | ss_cold | CI |
-| Modulation at the top PGA code, 6 mA mean | at least 5 mApp | 5.93 mApp | ss_hot | CI |
+| Modulation at the top PGA code, 6 mA mean | at least 5 mApp | 5.94 mApp | ss_hot | CI |
 | CMFB phase margin | at least 60 deg | 72.7 deg | ff_cold | CI |
 | `out` from VDD/2, from 1 us after power-up | at most 30 mV | 6.27 mV | ff_cold | CI |
-| Self-biased nodes, change after 1 us | at most 10 mV | 2.50 mV | ss_cold | CI |
+| Same, mismatch | at most 30 mV | 6.23 mV | tt sample 2 | CI |
+| Self-biased nodes, change after 1 us | at most 10 mV | 7.51 mV | ss_cold | CI |
 | Lowest `out` in every start-up case (project row) | at least -0.3 V | -0.295 V | ss_cold | CI |
-| Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | one-off, commit bfc48b8 |
-| Model RLM minus transistor RLM | at most 0.02 | 0.0273, missed and listed | tt | one-off, tree of commit 22e0ab0 |
-| RLM at 6 GBd (model, stretch) | at least 0.95 | 0.950 | tt | one-off, tree of commit 22e0ab0 |
-| Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.8 dB | tt | one-off, commit bfc48b8 |
-
-Eleven of the 16 startup samples were still running (the first five read 2.7 to 5.3 mV at `out`
-and 0.5 to 2.3 mV on the nodes), and the power, S11, model and fault runs had not started, when
-this was written. The model row, 0.0273 against 0.02, is listed in signoff/pending
-with its cause (design failure notes).
+| Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | CI |
+| Model RLM minus transistor RLM | at most 0.02 | 0.0088 | tt | CI |
+| RLM at 6 GBd (model, stretch) | at least 0.95 | 0.959 | tt | CI |
+| Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.73 dB, missed and listed | tt | CI |
 
 Chosen codes and eye figures of the same run:
 
 | Corner | term | Input resistance | Cathode | pga | alpha, beta | Static RLM | PRBS7 RLM | Inner eye | Wander |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 50.9 ohm | -1.412 V | 11 | 3, 4 | 0.988 | 0.982 | 90.5% | 1.31% |
-| ss_cold | 5 | 52.0 ohm | -1.507 V | 14 | 2, 4 | 0.977 | 0.976 | 92.4% | 1.21% |
-| ss_hot | 4 | 49.7 ohm | -1.417 V | 13 | 4, 3 | 0.990 | 0.993 | 92.4% | 1.24% |
-| ff_cold | 0 | 51.2 ohm | -1.387 V | 10 | 3, 3 | 0.983 | 0.944 | 89.7% | 1.55% |
+| tt | 2 | 50.9 ohm | -1.412 V | 11 | 3, 4 | 0.988 | 0.987 | 90.5% | 1.32% |
+| ss_cold | 5 | 52.0 ohm | -1.507 V | 14 | 2, 4 | 0.977 | 0.976 | 92.3% | 1.21% |
+| ss_hot | 4 | 49.7 ohm | -1.417 V | 13 | 4, 3 | 0.990 | 0.993 | 92.3% | 1.25% |
+| ff_cold | 0 | 51.2 ohm | -1.387 V | 10 | 3, 3 | 0.984 | 0.945 | 89.8% | 1.54% |
 
-Over the 8 mismatch samples at tt the eye chose alpha 3 or 4 with beta 3 to 6 at pga 10 to 13,
-and read PRBS7 RLM 0.958 to 0.985. The best pair lies inside the code range at every corner and
-sample, and beta's chosen code is 3 or 4 at every corner. At ff_cold the PRBS7 RLM is 0.039 below
+Over the 8 mismatch samples at tt the eye chose alpha 3 or 4 with beta 3 to 5 at pga 11 or 12,
+and read PRBS7 RLM 0.973 to 0.988. The best pair lies inside the code range at every corner and
+sample, and beta's chosen code is 3 or 4 at every corner. At ff_cold the PRBS7 RLM is 0.040 below
 the static one, because PDBUF's load gate resistor, which the bandwidth at ss_cold needs, peaks
 most there; the pair is chosen from the static map, as the specification prescribes, and the gap
-is listed with the design targets that are not met (signoff/pending).
+is listed with the design targets that are not met (signoff/pending). The start-up runs at the
+four corners read 3.1 to 6.3 mV at `out` and 0.2 to 7.5 mV on the self-biased nodes, and the 16
+samples 2.6 to 6.2 mV and 0.5 to 4.9 mV. The model testbench trimmed the model on its own to the
+transistors' pair (3, 4) at pga 11 and read RLM 0.972 against their 0.981.
 
 The drawn blocks alone (`signoff run signoff/sawlm_layout.toml`, same CI run) pass DRC with no
 violation and match LVS, and the run ends in SIGNOFF PASS. PDBUF alone reaches 5.76 GHz at
-ss_cold against the 5.6 GHz stage pole that the plan budgets, the PGA alone gives 6.37 mApp at
-ss_cold (at least 5), and the planted layout fault is caught by LVS. The second planted circuit fault now drops a
-digit from SIGBUF's load NMOS width; on a patched copy of an earlier tree (schematics, before PDBUF's second pass) it read 1.81 GHz at ss_cold
-in the bandwidth row, and the model testbench's fitted sigbuf_gain moved from -1.20 to -2.13 with
-rlm_error 0.135. The CMFB fault's patch still applies; its run was not seen in this session.
+ss_cold against the 5.6 GHz stage pole that the plan budgets, and the PGA alone gives 6.37 mApp at
+ss_cold (at least 5). The planted faults are caught in the same run: the layout fault by LVS, the
+CMFB's swapped error-amplifier inputs by the startup row and a digit dropped from SIGBUF's load
+NMOS width by the bandwidth row.
 
 The PRBS7 eye at tt of the same run, drawn from its record by `python3 -m sawlm.plot` (`make eye`
 runs the testbench and draws it again):

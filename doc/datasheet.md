@@ -69,28 +69,28 @@ after 450 ns (design failure notes, D3).
 ## Results
 
 The table gives every row of the specification on the drawn core at the four corners, with ss_cold
-at 1.08 V. The eye, ac, imod, loop and startup figures at ss_cold and ss_hot come from the CI run
-of commit 22e0ab0, whose other runs had not ended when this was written; the rest come from the
-one-off runs named. PDBUF and the PGA are simulated from their extracted layouts (capacitance
-only), and the reference, termination, SIGBUF and CMFB from their schematics with junction areas
-and estimated wire loads. Mismatch rows run 8 or 16 fixed-seed samples at tt.
+at 1.08 V, from the CI run of commit 0710a46, which ended in SIGNOFF PASS. PDBUF and the PGA are
+simulated from their extracted layouts (capacitance only), and the reference, termination, SIGBUF
+and CMFB from their schematics with junction areas and estimated wire loads. Mismatch rows run 8
+or 16 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
 | Symbols misread, PRBS7 at 4 GBd | 0 | 0 | every corner and sample | CI |
-| Optical RLM, 4 GBd PRBS7, after trim | at least 0.92 | 0.944 | ff_cold | CI |
-| Optical RLM, mismatch | at least 0.92 | 0.958 | tt, sample 3 | CI |
-| Smallest inner eye over mean level spacing | at least 55% | 89.7% | ff_cold | CI |
-| Smallest inner eye, mismatch | at least 55% | 89.8% | tt, sample 1 | CI |
+| Optical RLM, 4 GBd PRBS7, after trim | at least 0.92 | 0.945 | ff_cold | CI |
+| Optical RLM, mismatch | at least 0.92 | 0.973 | tt, sample 8 | CI |
+| Smallest inner eye over mean level spacing | at least 55% | 89.8% | ff_cold | CI |
+| Smallest inner eye, mismatch | at least 55% | 89.9% | tt, sample 7 | CI |
 | Bandwidth, input to junction current | at least 2.8 GHz | 2.91 GHz | ss_cold | CI |
-| Modulation at pga 15, 6 mA mean | at least 5.0 mApp | 5.93 mApp | ss_hot | CI |
+| Modulation at pga 15, 6 mA mean | at least 5.0 mApp | 5.94 mApp | ss_hot | CI |
 | CMFB phase margin | at least 60 deg | 72.7 deg | ff_cold | CI |
-| `out` from VDD/2, 1 us after power-up | at most 30 mV | 6.3 mV | ff_cold | CI (four corners) |
-| Self-biased nodes, change after 1 us | at most 10 mV | 2.5 mV | ss_cold | CI (four corners) |
-| Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | one-off, commit bfc48b8 |
-| Model RLM minus transistor RLM | at most 0.02 | 0.0273 (missed, listed) | tt | one-off, commit 22e0ab0 |
-| RLM at 6 GBd (stretch) | at least 0.95 | 0.950 | tt | one-off, commit 22e0ab0 |
-| Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.8 dB | tt | one-off, commit bfc48b8 |
+| `out` from VDD/2, 1 us after power-up | at most 30 mV | 6.3 mV | ff_cold | CI |
+| Same, mismatch | at most 30 mV | 6.2 mV | tt, sample 2 | CI |
+| Self-biased nodes, change after 1 us | at most 10 mV | 7.5 mV | ss_cold | CI |
+| Supply power, cathode supply excluded | at most 45 mW | 26.9 mW | tt | CI |
+| Model RLM minus transistor RLM | at most 0.02 | 0.0088 | tt | CI |
+| RLM at 6 GBd (stretch) | at least 0.95 | 0.959 | tt | CI |
+| Input S11 up to 4 GHz (stretch) | at most -10 dB | -6.73 dB | tt | CI |
 
 ## Trim
 
@@ -98,17 +98,17 @@ Every testbench first picks the termination code nearest 50 ohm at 100 MHz and s
 voltage for 6.0 mA on a VCSEL of its own with its anode held at VDD/2. The eye testbench then
 takes the smallest pga code whose static modulation reaches 5.0 mApp at alpha 4 and beta 4, and
 the alpha and beta pair with the best RLM of the four static optical levels. The figures below
-are from the eye testbench of the CI run of commit 22e0ab0.
+are from the eye testbench of the CI run of commit 0710a46.
 
 | Corner | term | Input resistance | Cathode | pga | alpha, beta | Static RLM | PRBS7 RLM | Inner eye |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 2 | 50.9 ohm | -1.412 V | 11 | 3, 4 | 0.988 | 0.982 | 90.5% |
-| ss_cold (1.08 V, -10 C) | 5 | 52.0 ohm | -1.507 V | 14 | 2, 4 | 0.977 | 0.976 | 92.4% |
-| ss_hot (1.08 V, 85 C) | 4 | 49.7 ohm | -1.417 V | 13 | 4, 3 | 0.990 | 0.993 | 92.4% |
-| ff_cold (1.32 V, -10 C) | 0 | 51.2 ohm | -1.387 V | 10 | 3, 3 | 0.983 | 0.944 | 89.7% |
+| tt (1.20 V, 27 C) | 2 | 50.9 ohm | -1.412 V | 11 | 3, 4 | 0.988 | 0.987 | 90.5% |
+| ss_cold (1.08 V, -10 C) | 5 | 52.0 ohm | -1.507 V | 14 | 2, 4 | 0.977 | 0.976 | 92.3% |
+| ss_hot (1.08 V, 85 C) | 4 | 49.7 ohm | -1.417 V | 13 | 4, 3 | 0.990 | 0.993 | 92.3% |
+| ff_cold (1.32 V, -10 C) | 0 | 51.2 ohm | -1.387 V | 10 | 3, 3 | 0.984 | 0.945 | 89.8% |
 
-Over the 8 mismatch samples at tt the eye chose alpha 3 or 4 with beta 3 to 6 at pga 10 to 13.
-At ff_cold the PRBS7 record reads 0.039 below the static RLM at the chosen pair, because PDBUF's
+Over the 8 mismatch samples at tt the eye chose alpha 3 or 4 with beta 3 to 5 at pga 11 or 12.
+At ff_cold the PRBS7 record reads 0.040 below the static RLM at the chosen pair, because PDBUF's
 load gate resistor peaks most at the fast corner (design failure notes).
 
 ![Static optical levels against alpha and beta at tt](levels_alpha_beta.png)
@@ -122,32 +122,33 @@ which moves the transition point, and beta opens the outer spacing from 1.84 mW 
 
 ![Optical eye at tt](eye_tt.png)
 
-The PRBS7 eye at tt on the extracted core (CI run of commit 22e0ab0), drawn from its optical
+The PRBS7 eye at tt on the extracted core (CI run of commit 0710a46), drawn from its optical
 record by `python3 -m sawlm.plot`.
 
 ![Small-signal response at the corners](ac_corners.png)
 
 The response from the 50 ohm source to the VCSEL junction current at pga 15, relative to 100 MHz
-(Datasheet curves, commit c896dd6): 3.58 GHz at tt, 2.91 GHz at ss_cold, 3.32 GHz at ss_hot and
-3.96 GHz at ff_cold, with no peaking at any corner.
+(Datasheet curves, commit 43ad324): 3.57 GHz at tt, 2.91 GHz at ss_cold, 3.32 GHz at ss_hot and
+3.94 GHz at ff_cold, with no peaking at any corner.
 
 ## Power
 
-Supply current of each block at tt at its idle point, each block on a supply of its own (one-off
-model testbench run on the tree of commit 22e0ab0, term 2, alpha 3, beta 3, pga 11):
+Supply current of each block at tt at its idle point, each block on a supply of its own (model
+testbench of the CI run of commit 0710a46, term 2, alpha 3, beta 4, pga 11):
 
 | Block | Current |
 |---|---|
 | Reference (sawlm_bias) | 0.26 mA |
 | Termination | 1.14 mA |
 | SIGBUF | 4.41 mA |
-| PDBUF | 3.09 mA |
+| PDBUF | 3.35 mA |
 | PGA, through current | 1.03 mA |
 | CMFB amplifier, bias and divider | 0.93 mA |
 | VCSEL mean current, through CMFB and the PGA | 6.0 mA |
 
 The power testbench read 26.9 mW from vdd at tt over 127 PRBS7 symbols at pga 15 and beta 7
-(one-off run on the tree of commit bfc48b8), against 45 mW, and 32.8 mW at ff_cold, 1.22 times
+(CI run of commit 0710a46), against 45 mW, and 32.8 mW at ff_cold (one-off run on the tree of
+commit bfc48b8), 1.22 times
 tt, within the plan's 1.5 times.
 
 ## Behavioural model
@@ -158,10 +159,10 @@ pins, compiled by OpenVAF (`make osdi` writes build/sawlm_model.osdi). It holds 
 | Part | Model |
 |---|---|
 | Termination | current into `in`, a cubic in its voltage, one term for the fixed part and each code bit; a capacitance |
-| SIGBUF | a quintic in the input voltage, then a zero and two poles (or one) |
+| SIGBUF | a quintic in the input voltage less its low-pass (the driver gates are coupled), then a zero and two poles (or one) |
 | PDBUF coupling | a high-pass with the gates' time constant |
 | PDBUF | a quintic in the coupled swing, given at alpha and beta 0, 4 and 7 and interpolated in both codes, then a zero and two poles |
-| PGA | current at pga 15, a quintic in the input times a quadratic in `out`, scaled by the units that each code bit turns on |
+| PGA | current at pga 15, a quintic in the input's swing about its low-pass (the PMOS gates are coupled) times a quadratic in `out`, plus the NMOS gates' share of the low-pass's offset, scaled by the units that each code bit turns on |
 | `out` | the capacitance of the PGA, CMFB and wiring |
 | CMFB | the mean current against its filtered sense of `out`, with its time constant, and its output conductance |
 
@@ -170,7 +171,10 @@ the path has coupled gates, so its transfer is read from quasi-static holds rath
 (a DC sweep leaves a coupled gate at its bias, D12): holds of `in` on the core with `out` held for
 the termination and SIGBUF, after a DC sweep that finds the idle point of `in`, AC runs of the
 same core for the responses, holds of PDBUF alone at the nine grid pairs, holds of the PGA alone
-over its input at eleven voltages of its output, and DC, AC and spot runs of CMFB alone. A stage
+over its input at eleven voltages of its output (each stepped from VDD/2 with the first hold, so
+that the floating PMOS gates see the swing of `out` as they do in the chain) and about starts
+15 mV either side, an AC run of the PGA for its coupling's time constant, and DC, AC and spot
+runs of CMFB alone. A stage
 whose zero cancels one of its poles (SIGBUF on the present sizes) is fitted with one pole. The model is valid at the
 corner where it was fitted and within the input range of the fits.
 
@@ -186,33 +190,32 @@ ndrv in out term2 term1 term0 alpha2 alpha1 alpha0 beta2 beta1 beta0 pga3 pga2 p
 
 The model testbench trims the model on its own static levels, then runs the same PRBS7 pattern,
 board and VCSEL on the model and on the transistors at those codes, both records at 5 ps. At tt it
-chose term 2, pga 10, alpha 4 and beta 3, the same codes as the eye testbench, and read RLM 0.9845
-on the model against 0.9784 on the transistors, inner eyes of 93.3% and 92.6%, and zero symbol
-errors on both (CI run of commit 2246f22). The fitted PDBUF slope at alpha 4 and beta 4 is -0.703
-against -0.701 from the AC run, and its secant over the outer holds -0.7384, fitted and read. The
-whole testbench takes about 6 CPU minutes, most of them in the transistors' record. The model's eye
+chose term 2, pga 11, alpha 3 and beta 4, the same codes as the eye testbench, and read RLM 0.972
+on the model against 0.981 on the transistors, and 0.959 at 6 GBd (CI run of commit 0710a46). The
+whole testbench takes about 11 CPU minutes, most of them in the transistors' record. The model's eye
 has a flat top, so the extractor's sampling instant can move with small changes of the fit: its
 RLM is good to about 0.005 at 4 GBd and about 0.03 at 6 GBd (design failure notes).
 
 ## Long records on the model
 
 `make model-records` fits the model at tt and runs the PRBS7 pattern at 4, 6 and 8 GBd at every
-alpha and beta pair (Model records, run on commit d498eb3, with every pair in the CSV beside it).
-At the pair that the static trim picks (alpha 4, beta 3) the model reads RLM 0.982, 0.959 and
-0.966 at 4, 6 and 8 GBd with no symbol error, and its best pair at every rate is alpha 3, beta 3
-(0.991, 0.985 and 0.983). No pair gives a symbol error at any of the three rates. The gap between
+alpha and beta pair (Model records, run on commit 43ad324, with every pair in the CSV beside it).
+At the pair that the static trim picks (alpha 3, beta 4) the model reads RLM 0.973, 0.959 and
+0.973 at 4, 6 and 8 GBd with no symbol error, and its best pair is alpha 3, beta 3 at 4 and 6 GBd
+(0.978 and 0.977) and alpha 2, beta 5 at 8 GBd (0.975). No pair gives a symbol error at any of
+the three rates. The gap between
 the static choice and the best PRBS7 pair is the one the design review lists as R3.
 
 ## Not yet met
 
 These items stand in signoff/pending, which CI prints with every run. Every row of the
-specification is met on the drawn core in the CI run of commit 22e0ab0 except where the table
+specification is met on the drawn core in the CI run of commit 0710a46 except where the table
 below says otherwise.
 
 | Item | Figure |
 |---|---|
 | PDBUF gate bias rule (review P1) | W follows the reference's NMOS overdrive, 47 to 67 mV at beta 4, not held in volts |
-| Static choice against PRBS7 (review R3) | ff_cold 0.944 in PRBS7 against 0.983 static, below the 0.95 design target |
-| Input S11 (stretch) | -6.8 dB at tt against -10 dB, since SIGBUF was widened for the ss_cold bandwidth |
-| Model RLM against the transistors | 0.0273 at tt against 0.02, with PDBUF's 230 ohm load gate resistor |
-| Crossing ff, 1.32 V, -10 C with wcs passives | PRBS7 RLM 0.858 against 0.92, static 0.984 (Crossings) |
+| Static choice against PRBS7 (review R3) | ff_cold 0.945 in PRBS7 against 0.984 static, below the 0.95 design target |
+| Input S11 (stretch) | -6.73 dB at tt against -10 dB, since SIGBUF was widened for the ss_cold bandwidth |
+| Crossing ff, 1.32 V, -10 C with wcs passives | PRBS7 RLM 0.865 against 0.92, static 0.984 (Crossings) |
+| Bandwidth design target | 2.91 GHz at ss_cold against 3.0 GHz (the row's 2.8 GHz is met) |

@@ -896,9 +896,10 @@ coupled, but the model read two of them as if they were not.
   the swing of `out` reaches them through their drain capacitance and takes back part of the
   current; in the fit `out` was held at each level from the start, so the gates never saw it. The
   PGA runs at each output voltage now settle with `out` at VDD/2, where the CMFB holds its mean,
-  and step it with the first hold. The run of this work read rlm_error 0.0102 (model 0.971
-  against transistors 0.981 at alpha 3, beta 4, pga 11) and rlm_6gbd 0.957; the static inner
-  shares now agree within 0.001 (ES1) and 0.003 (ES2) at eight pairs.
+  and step it with the first hold. The one-off run read rlm_error 0.0102 (model 0.971 against
+  transistors 0.981 at alpha 3, beta 4, pga 11) and rlm_6gbd 0.957, and the static inner shares
+  now agree within 0.001 (ES1) and 0.003 (ES2) at eight pairs; the CI run of commit 0710a46 read
+  0.0088 and 0.959 at reltol 1e-3.
 
 ### 9. The power-up charger's limit cycle (fixed, CI time)
 
@@ -914,6 +915,8 @@ input pair behind 10 kohm and a wider charger (64 um). A first cut with 2 pF the
 the 0.6 us timer read 8.8 to 10.1 mV; with the timer at 0.8 us the drawn core reads 7.46 mV at
 ss_cold and 1.28 mV at tt (schematics: 0.21 at ff_cold, 3.8 at ss_hot), and the whole startup run
 takes 2 m 50 s at ss_cold (`signoff sim signoff/sawlm.toml startup --corner C --samples 0`).
-The first case now takes 719 time points. The bang-bang charger had read 2.5 mV at ss_cold; the
+The first case now takes 719 time points. The CI run of commit 0710a46 took 1587 s and ended in
+SIGNOFF PASS, its 12 eye runs 101 CPU minutes (reltol 1e-3, which read the eye within 2e-5
+of 1e-4 at tt and ff_cold in one-off runs). The bang-bang charger had read 2.5 mV at ss_cold; the
 linear one leaves `in` a few mV from its own DC when it lets go, which then settles through the
 board capacitor.
