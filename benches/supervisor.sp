@@ -1,7 +1,7 @@
 sawlm supervisor: trip points and power-up of the supply supervisor
 .include ../spice/sawlm_supervisor.spice
 .param vdd=1.2
-* 125 V/s reads both trips within 0.5 mV of 62.5 V/s; at 500 V/s the falling trip read 1 mV low
+* 125 V/s reads both trips within 0.5 mV of 62.5 V/s; at 500 V/s the falling trip read 0.8 mV low
 .param rate=125
 .param hold=100u
 .param top={vdd/rate}

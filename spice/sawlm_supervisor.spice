@@ -14,6 +14,10 @@ xra top x1 vss rppd w=1u l=194.35u ; 50.6 kohm, x1 at 0.8 of vdd
 xrm x1 x2 vss rppd w=1u l=67.2u ; 17.5 kohm, sets the trip
 xrb x2 vss vss rppd w=1u l=855.35u ; 222.5 kohm, 4 uA in the divider at 1.2 V
 xsh top okb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; 270 ohm at ss_cold, 3% of xrh
+* The tap capacitors give the step of the taps a finite slope when xsh switches. Without them
+* two of 30 mismatch samples at ff_cold stopped at that step with 'timestep too small'.
+xcx1 x1 vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, 10 ns on the divider
+xcx2 x2 vss cap_cmim w=11.5u l=11.5u ; 0.2 pF
 
 * bandgap pair
 * The kit draws its 10% area mismatch once for each HBT instance, whatever its Nx, so the

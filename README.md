@@ -145,8 +145,8 @@ datasheet's response and level curves.
 | benches/ | ngspice testbenches, the shared board, DUT and trim includes, the eye and model testbenches `eye.py` and `model.py`, the block testbenches of the drawn blocks, the PDBUF bias deck, and the configurations outside CI (crossings, model records, datasheet curves) |
 | sawlm/ | Python: PRBS7 pattern, source waveforms, eye extractor, code search, deck runner, block fits of the model, plots |
 | tests/ | pytest; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| signoff/ | `sawlm.toml` (every row of the specification), `sawlm_layout.toml` (the drawn blocks alone), the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failure notes, block notes (PDBUF, CMFB, layout), crossings, model records, datasheet curves, plots |
+| signoff/ | `sawlm.toml` (every row of the specification), `sawlm_layout.toml` (the drawn blocks alone), `sawlm_modes.toml` (the blocks of the operating modes alone, so far the supply supervisor), the locked limits and the pending list |
+| doc/ | datasheet, design review table, design failure notes, block notes (PDBUF, CMFB, supply supervisor, layout), crossings, model records, datasheet curves, plots |
 
 ## How the trim works
 

@@ -920,3 +920,43 @@ SIGNOFF PASS, its 12 eye runs 101 CPU minutes (reltol 1e-3, which read the eye w
 of 1e-4 at tt and ff_cold in one-off runs). The bang-bang charger had read 2.5 mV at ss_cold; the
 linear one leaves `in` a few mV from its own DC when it lets go, which then settles through the
 board capacitor.
+
+## Supply supervisor
+
+The supervisor (spice/sawlm_supervisor.spice) compares a divided vdd with a bandgap built into
+its own HBT pair. Figures come from `signoff sim signoff/sawlm_modes.toml supervisor --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0` unless a note names another run.
+
+### 1. The falling trip read at 0.06 V (bench)
+
+The first deck read `trip_fall_v` as 0.062 V at tt with the rising trip at 0.981 V. Below about
+0.1 V no inverter has gain and ok sits near vdd/2, so the first crossing of ok and vdd/2 that the
+measure found lay at the bottom of the ramp, not at the trip. The measures now start at 0.3 V on
+the way up and at the top of the ramp on the way down, and the level of ok below 0.9 V is a row
+of its own (supervisor_ok_low).
+
+### 2. Trip drift with temperature (miss of the centre, met the rows)
+
+The first sizing (xr1 26.7 kohm, xre 59.5 kohm, so a weight of 0.22 on VBE) put the rising trip
+at 0.971 V at ss_cold and 0.998 V at ss_hot, a drift of +0.28 mV/K: the PTAT part was too
+strong, because the tail current rises with temperature and slows the fall of VBE. A weight of 0.29 overshot (1.035 V at ss_cold, 1.027 V at ss_hot, both trips
+about 40 mV high). A weight of 0.275 (xre 72.2 kohm) with the tap resistor at 17.5 kohm reads
+0.9966 to 0.9979 V rising and 0.9669 to 0.9688 V falling over the four corners.
+
+### 3. ok half high on a fast ramp (fixed)
+
+With the trips in place, a scratch run of a 100 ns power-up ramp at ss_cold (the subcircuit
+from the signoff run's folder, vdd from 0 V to 1.08 V) showed ok at 0.23 V while vdd was at
+0.43 V, more than half the supply. The comparator output and the inverter nodes followed the
+ramp through the PMOS wells, and below the PMOS threshold nothing pulled them back. Capacitors
+of 0.3 pF on the comparator output and 0.1 pF on ok to vss, and 0.1 pF from okb to vdd, hold
+the low-supply state, so ok now stays under 13 mV below 0.9 V for ramps of 100 ns to 100 us
+at every corner (row supervisor_ok_low). They only slow nodes towards the safe state and take
+no part in the trip.
+
+### 4. Trips that followed the sweep rate (bench)
+
+At 500 V/s the falling trip read 0.8 mV lower and the hysteresis 1.4 mV larger at ss_cold than
+at 125 V/s (31.0 against 29.6 mV), once the 0.3 pF capacitor had been added. The deck now sweeps at
+125 V/s, which reads both trips within 0.5 mV of 62.5 V/s at every corner (scratch copies of the
+deck with the rate halved).
