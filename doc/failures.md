@@ -960,3 +960,17 @@ At 500 V/s the falling trip read 0.8 mV lower and the hysteresis 1.4 mV larger a
 at 125 V/s (31.0 against 29.6 mV), once the 0.3 pF capacitor had been added. The deck now sweeps at
 125 V/s, which reads both trips within 0.5 mV of 62.5 V/s at every corner (scratch copies of the
 deck with the rate halved).
+
+### 5. Timestep too small at the hysteresis step (fixed)
+
+The first whole run (`signoff run signoff/sawlm_modes.toml` on commit 2dd4320)
+lost 2 of its 60 mismatch samples, both at ff_cold (samples 4 and 16), to 'timestep too small'
+at the moment ok switched: when xsh closes or opens, the taps step by about 25 mV at once, and
+the solver stalled on the pair (node x1, device xq1a). A capacitor of 0.2 pF on each tap gives
+the step a slope of about 10 ns; scratch reruns of both samples with it read 0.9877 and 1.0059 V
+rising and 0.9588 and 0.9766 V falling. In the next whole run (commit 7248ca2) all 60 samples
+ran, and the trips spread by 9.0 to 9.3 mV at one sigma against 6.8 to 7.0 mV in the earlier
+`signoff sim ... --corner ss_cold,ff_cold --samples 30` run without the capacitors. The added
+instances change the sequence of the mismatch draws, so the two sets of samples differ, and
+30 samples give sigma only to about 13%. The mean plus or minus three sigma still lies within
+0.941 to 1.026 V.

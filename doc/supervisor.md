@@ -1,8 +1,8 @@
 # Supply supervisor
 
 The supervisor keeps the laser disabled while vdd is too low to run the driver. Its output `ok`
-is a CMOS level that is high once vdd has risen above about 0.997 V and falls again below about
-0.967 V. The trip comes from a bandgap built into the comparator itself, so it does not follow
+is a CMOS level that is high once vdd has risen above about 0.998 V and falls again below about
+0.968 V. The trip comes from a bandgap built into the comparator itself, so it does not follow
 the MOS threshold as the CMFB's old detector (`supply_low`) does. That detector will be replaced
 by this block in a later change.
 
@@ -41,20 +41,18 @@ output nodes in that state while a fast ramp couples them up through the PMOS we
 
 The testbench benches/supervisor.sp sweeps vdd from 0 V to the corner's supply at 125 V/s and
 back down, holds 1.08 V on the way down, and then powers the block up again from 0 V in 100 ns
-and in 100 us. Schematic figures from `signoff sim signoff/sawlm_modes.toml supervisor --corner
-tt,ss_cold,ss_hot,ff_cold --samples 0`:
+and in 100 us. Schematic figures from `signoff run signoff/sawlm_modes.toml` on commit 7248ca2:
 
 | Corner | Rising trip (V) | Falling trip (V) | Hysteresis (mV) | Supply current (uA) |
 |---|---|---|---|---|
 | tt | 0.9979 | 0.9688 | 29.0 | 11.8 |
-| ss_cold | 0.9966 | 0.9669 | 29.7 | 7.8 |
-| ss_hot | 0.9979 | 0.9686 | 29.4 | 10.8 |
+| ss_cold | 0.9969 | 0.9669 | 30.0 | 7.8 |
+| ss_hot | 0.9979 | 0.9686 | 29.3 | 10.8 |
 | ff_cold | 0.9979 | 0.9686 | 29.3 | 13.7 |
 
-Over 30 mismatch samples at ss_cold and ff_cold (`--corner ss_cold,ff_cold --samples 30`) the
-trips spread by 7.0 mV (rising) and 6.8 mV (falling) at one sigma, so the mean plus or minus
-three sigma stays within 0.973 to 1.017 V rising and 0.944 to 0.987 V falling, against the
-0.92 to 1.04 V window. The kit draws a 10% area mismatch for each HBT instance whatever its Nx,
-which is why the banks are built of separate instances and why the HBTs dominate this spread.
-On every ramp and at every corner ok stays below 13 mV until vdd reaches 0.9 V, and it is high
+Over 30 mismatch samples at each of ss_cold and ff_cold the trips spread by 9.0 to 9.3 mV at
+one sigma, so the mean plus or minus three sigma stays within 0.970 to 1.026 V rising and 0.941
+to 0.996 V falling, against the 0.92 to 1.04 V window. The kit draws a 10% area mismatch for
+each HBT instance whatever its Nx, which is why the banks are built of separate instances. On
+every ramp and at every corner ok stays below 13 mV until vdd reaches 0.9 V, and it is high
 20 us after vdd arrives.
