@@ -52,8 +52,10 @@ set ok_up_worst = "$&vsupply"
 foreach ramp 100n 100u
   alter @vdd[pwl] = [ 0 0 $ramp $&vsupply ]
   let stop = $ramp + 20u
+  * 5 ns at the most on the fast ramp, which keeps 20 steps on it and 4000 after it
   let step = $ramp / 200
-  tran $&step $&stop 0 $&step
+  let limit = max(step, 5n)
+  tran $&step $&stop 0 $&limit
   meas tran ramp_time_0v9 when v(vdd)=0.9 rise=1
   meas tran ramp_ok_peak max v(ok) from=0 to=$&ramp_time_0v9
   meas tran ramp_ok_end find v(ok) at=$&stop

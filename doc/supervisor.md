@@ -50,8 +50,8 @@ and in 100 us. Schematic figures from `signoff run signoff/sawlm_modes.toml` on 
 | ss_hot | 0.9979 | 0.9686 | 29.3 | 10.8 |
 | ff_cold | 0.9979 | 0.9686 | 29.3 | 13.7 |
 
-Over 30 mismatch samples at each of ss_cold and ff_cold the trips spread by 9.0 to 9.3 mV at
-one sigma, so the mean plus or minus three sigma stays within 0.970 to 1.026 V rising and 0.941
+Over 30 mismatch samples at each of ss_cold and ff_cold (the whole run of commit 7248ca2; CI
+runs 16, to keep its time) the trips spread by 9.0 to 9.3 mV at one sigma, so the mean plus or minus three sigma stays within 0.970 to 1.026 V rising and 0.941
 to 0.996 V falling, against the 0.92 to 1.04 V window. The kit draws a 10% area mismatch for
 each HBT instance whatever its Nx, which is why the banks are built of separate instances. On
 every ramp and at every corner ok stays below 13 mV until vdd reaches 0.9 V, and it is high
