@@ -415,3 +415,56 @@ change, and L1 to L4 are repairs to the landed design that were found in its rev
      - fixed: `make eye` on the working tree of this change (not a clean clone) showed the bias
        line 2 min 14 s after the testbench started and the pga line 1 min 34 s later, each as
        its step ended, with other runs sharing the cores
+
+Modes
+-----
+
+The plan's Modes section was reviewed with the plan (H1, H3 and H4). The supervisor is built as a
+block of its own and judged by signoff/sawlm_modes.toml; the disable pin and the regulation of
+`out` without the VCSEL are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - With the cathode at its trimmed voltage and `out` at 0 V the VCSEL still carries 41 to
+       392 uA over the corners, so holding `out` at vss does not bring its current to zero.
+     - serious
+     - The disable budget is a junction current below 0.4 times the threshold at the corner's
+       temperature, with `out` held at vss and never below; the datasheet says that a module
+       needing the off-transmitter level switches its cathode supply.
+     - disable testbench at every corner (junction current, time to the bound, lowest `out`).
+     - open: the dis pin and its testbench are not built (laser_disable in signoff/pending)
+   * - H3
+     - The CMFB's supply detector follows the MOS threshold (0.68 to 0.90 V over the corners)
+       and has no hysteresis.
+     - serious
+     - sawlm_supervisor compares a divided vdd with a bandgap made of two npn13G2 banks and adds
+       about 30 mV of hysteresis by shorting part of the divider while ok is high.
+     - supervisor testbench: slow sweeps of vdd up and down at every corner, 16 mismatch samples
+       at ss_cold and ff_cold, 100 ns and 100 us power-up ramps; planted fault (half of the large
+       bank left out).
+     - met on the block alone: trips 0.997 to 0.998 V rising and 0.967 to 0.969 V falling, 29 to
+       30 mV of hysteresis at the four corners, mean plus or minus three sigma within 0.941 to
+       1.026 V over 30 samples (doc/supervisor.md); not yet wired into the driver
+       (supervisor_wiring in signoff/pending)
+   * - H4
+     - Before the VCSEL conducts, a source-only CMFB cannot hold `out`, which sits 220 to 360 mV
+       above VDD/2 until the cathode arrives.
+     - serious
+     - A sink leg on the CMFB's error amplifier, and a soft start of its source so that the
+       junction current stays under 12 mA.
+     - a supply-order testbench with the cathode 2 and 5 us after vdd at every corner; the
+       startup testbench's ivcsel_peak_ma.
+     - open: a first cut on branch modes-cmfb meets the late-cathode figures 1 us after the
+       cathode (2.9 to 5.7 mV) and peaks at 10.0 mA, but its loop hunts between 0 V and vdd
+       before the cathode arrives, so it is not merged (supply_order and vcsel_peak in
+       signoff/pending; design failure notes)
+

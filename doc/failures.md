@@ -977,3 +977,39 @@ instances change the sequence of the mismatch draws, so the two sets of samples 
 the most after the fast ramp, which cut a run from about 30 s to 11 s with the same figures at
 ss_cold and ff_cold (`signoff sim signoff/sawlm_modes.toml supervisor --corner ss_cold,ff_cold
 --samples 0`).
+
+## Either supply order and soft start (branch modes-cmfb, not merged)
+
+These attempts are on branch modes-cmfb, which is not merged because of note 5; the commits there
+hold the circuit and its testbench (supply_order). Scratch runs here are copies of the startup deck (one case, pga and cathode delay as named)
+with the CMFB read from the working tree and extra probes, on the schematics.
+
+1. The first sink leg had its ratio the wrong way round. xsk2 took 0.86 I2 against I1 from
+   xsk1, so the sink ran at balance: `sink_gate` sat at 0.62 V with the VCSEL on at ff_cold
+   (scratch operating point), and the loop testbench read a higher DC gain than before. xsk2
+   now takes 1.3 I2, and `sink_gate` reads 0.07 to 0.12 V at every corner in operation.
+2. Holding the source off through the hold alone (xsh) left 12.3 mA at ff_cold, pga 15
+   (scratch run). When the hold ended, `out` was near 0.3 V and the filter node at ref, and the
+   loop drove the source hard until the filter had integrated back. A weak fading pull-up (xss,
+   1 um) alone did not hold the gate during the hold, 12.0 mA at ff_cold and 10.6 mA at ss_cold
+   (scratch runs). With both, and the sink forced on during the hold (xsk4), the startup
+   testbench read 11.1 mA at ff_cold, pga 0 (`signoff sim signoff/sawlm.toml startup --corner
+   ff_cold --samples 0`). A 2 um xss reads 10.3 mA there, a 4 um one 12.4 mA (scratch runs, pga
+   0), because a slower rise lets the filter integrate more undershoot.
+3. Lifting the pair's tail during the hold, with a preset current from nb pulling the gate,
+   peaked at 13.9 mA at tt, pga 0 (scratch run). With the pair off, d7 never rises, so the bias
+   start-up (xms3) never lets go of its kick, and the preset followed the kicked bias. It was
+   dropped.
+4. The sink leg at full size (copies of xm3 and 1.3 times xm7) loaded d1 and d7 enough to take
+   the loop with the bypass on from 61.4 to 57.3 deg at ff_cold (scratch copy of the loop deck,
+   settle timer's reset tied to vdd). At a third of the size it reads 59.9 deg.
+5. Open: before the cathode is up, the loop hunts. The supply_order testbench reads
+   out_error_early_mv of 505 to 656 mV at the four corners (`signoff sim signoff/sawlm.toml
+   supply_order --corner CORNER --samples 0`). At tt `out` swings between 0 and 1.2 V at about
+   2 MHz until the cathode arrives (scratch copy of its deck with probes, both sink sizes),
+   while a scratch run from the startup deck settled at 0.644 V. Without the VCSEL the load on
+   `out` is about 400 ohm, so the source path has about 17 dB more loop gain and no margin, and
+   the filter node hunts across the gap between the source's and the sink's thresholds. The rows
+   are met because `out` is judged from 1 us after the cathode is up, when the VCSEL's load is
+   back. A clamped minimum source current, so that only the sink acts without the VCSEL, was
+   not tried.
