@@ -29,15 +29,19 @@ layout-plot: layout
 pytest: setup osdi
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so that the drawn blocks' checks take the cores that the
-# long eye runs leave idle; each one's output is printed when it ends. signoff starts the runs in
-# the order of the rows, which puts the model testbench last, so each configuration may start
-# 10 runs on the 8 cores: the model then overlaps the last eye runs instead of running alone.
+# The configurations run side by side, so that the small ones take the cores that the long eye
+# runs leave idle; each one's output is printed when it ends. signoff starts the runs in the order
+# of the rows, which puts the model testbench last, so sawlm.toml may start 10 runs on the 8
+# cores: the model then overlaps the last eye runs instead of running alone. The small
+# configurations get two workers each. With ten each, the CI run of commit a489dc4 took 2065 s
+# against 1587 s without the modes configuration, and its eye runs 127 CPU minutes against 101.
 SIGNOFF_JOBS ?= 10
+SMALL_JOBS ?= 2
 signoff: osdi layout
 	mkdir -p build; status=0; runs=""; \
 	for config in $(CONFIGS); do log=build/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config -j $(SIGNOFF_JOBS) > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
+		jobs=$(SMALL_JOBS); [ $$config = signoff/sawlm.toml ] && jobs=$(SIGNOFF_JOBS); \
+		signoff run $$config -j $$jobs > $$log 2>&1 & runs="$$runs $$!:$$log"; done; \
 	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
