@@ -452,9 +452,9 @@ block of its own and judged by signoff/sawlm_modes.toml; the disable pin and the
        at ss_cold and ff_cold, 100 ns and 100 us power-up ramps; planted fault (half of the large
        bank left out).
      - met on the block alone: trips 0.997 to 0.998 V rising and 0.967 to 0.969 V falling, 29 to
-       30 mV of hysteresis at the four corners, mean plus or minus three sigma within 0.941 to
-       1.026 V over 30 samples (doc/supervisor.md); not yet wired into the driver
-       (supervisor_wiring in signoff/pending)
+       30 mV of hysteresis at the four corners, mean plus or minus three sigma within 0.940 to
+       1.029 V over 16 samples (CI run of commit d4eae25; doc/supervisor.md); not yet wired
+       into the driver (supervisor_wiring in signoff/pending)
    * - H4
      - Before the VCSEL conducts, a source-only CMFB cannot hold `out`, which sits 220 to 360 mV
        above VDD/2 until the cathode arrives.

@@ -35,10 +35,12 @@ VCSEL's mean current, so the PGA carries only the modulation.
 
 ## Results
 
-The figures below come from the CI run of commit 0710a46 (`.ci/run` in a clean clone with an empty
-HOME on 2026-12-21, 8 cores), which took 1587 s and ended in SIGNOFF PASS for both
-configurations. The 12 eye runs took 101 CPU minutes of ngspice between them (433 to 658 s each,
-printed by the eye testbench as ngspice_cpu_s). PDBUF and the PGA were simulated from their
+The figures below come from the CI run of commit d4eae25 (`.ci/run` in a clean clone with an empty
+HOME on 2026-12-21, 8 cores), which took 1796 s. sawlm.toml and sawlm_layout.toml ended in
+SIGNOFF PASS, and sawlm_modes.toml in SIGNOFF OPEN on its missing layout. The 12 eye runs took
+111 CPU minutes of ngspice between them (487 to 722 s each, printed by the eye testbench as
+ngspice_cpu_s). The same figures came from the CI run of commit 0710a46, before the supervisor,
+which took 1587 s. PDBUF and the PGA were simulated from their
 extracted layouts (capacitance only), and the reference, termination, SIGBUF and CMFB from their
 schematics with junction areas and estimated wire loads. The corners are tt (1.20 V, 27 C),
 ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -10 C), and the mismatch rows
@@ -89,6 +91,13 @@ ss_cold against the 5.6 GHz stage pole that the plan budgets, and the PGA alone 
 ss_cold (at least 5). The planted faults are caught in the same run: the layout fault by LVS, the
 CMFB's swapped error-amplifier inputs by the startup row and a digit dropped from SIGBUF's load
 NMOS width by the bandwidth row.
+
+The supply supervisor is built so far as a block of its own (`signoff run
+signoff/sawlm_modes.toml`, same CI run, SIGNOFF OPEN only because it has no layout yet). It trips
+at 0.997 to 0.998 V rising and 0.967 to 0.969 V falling, with 29 to 30 mV of hysteresis, at the
+four corners, and the mean plus or minus three sigma of 16 samples at ss_cold and ff_cold lies
+within 0.940 to 1.029 V (doc/supervisor.md). It is not wired into the driver, and the laser-disable
+pin and either supply order are not built yet (signoff/pending).
 
 The PRBS7 eye at tt of the same run, drawn from its record by `python3 -m sawlm.plot` (`make eye`
 runs the testbench and draws it again):

@@ -206,6 +206,23 @@ At the pair that the static trim picks (alpha 3, beta 4) the model reads RLM 0.9
 the three rates. The gap between
 the static choice and the best PRBS7 pair is the one the design review lists as R3.
 
+## Supply supervisor
+
+The supply supervisor (sawlm_supervisor, doc/supervisor.md) is built and judged as a block of its
+own; it is not wired into the driver yet, so the CMFB's own detector still releases the start-up
+hold. Its output rises once vdd is above the rising trip and falls below the falling trip.
+Figures from `signoff run signoff/sawlm_modes.toml` in the CI run of commit d4eae25 (schematic):
+
+| Corner | Rising trip | Falling trip | Hysteresis |
+|---|---|---|---|
+| tt | 0.998 V | 0.969 V | 29.0 mV |
+| ss_cold | 0.997 V | 0.967 V | 30.0 mV |
+| ss_hot | 0.998 V | 0.969 V | 29.3 mV |
+| ff_cold | 0.998 V | 0.969 V | 29.3 mV |
+
+Over 16 mismatch samples at ss_cold and ff_cold the mean plus or minus three sigma lies within
+0.940 to 1.029 V, inside the 0.92 to 1.04 V window.
+
 ## Not yet met
 
 These items stand in signoff/pending, which CI prints with every run. Every row of the
@@ -219,3 +236,7 @@ below says otherwise.
 | Input S11 (stretch) | -6.73 dB at tt against -10 dB, since SIGBUF was widened for the ss_cold bandwidth |
 | Crossing ff, 1.32 V, -10 C with wcs passives | PRBS7 RLM 0.865 against 0.92, static 0.984 (Crossings) |
 | Bandwidth design target | 2.91 GHz at ss_cold against 3.0 GHz (the row's 2.8 GHz is met) |
+| Laser disable (review H1) | the dis pin, its testbench and its model pin are not built |
+| Supervisor in the driver (review H3) | built and met alone, not wired in |
+| Either supply order (review H4) | `out` is not regulated before the VCSEL conducts, so the cathode supply must come up first |
+| Junction current at power-up | 14.8 mA at ff_cold against the 12 mA of the modes budget |
