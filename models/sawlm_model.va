@@ -46,9 +46,9 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     (* units="1/V^2" *) parameter real sigbuf_c3_1_v2 = 0.0;
     (* units="1/V^3" *) parameter real sigbuf_c4_1_v3 = 0.0;
     (* units="1/V^4" *) parameter real sigbuf_c5_1_v4 = 0.0;
-    // its response, (1 + zero s) / (1 + pole_sum s + pole_product s^2)
-    // SIGBUF's driver gates are coupled from in, so it sees V(in) less its low-pass
+    // its driver gates are coupled from in, so it sees V(in) less its low-pass
     (* units="s" *) parameter real sigbuf_coupling_tau_s = 1e-7 from (0:inf);
+    // its response, (1 + zero s) / (1 + pole_sum s + pole_product s^2)
     (* units="s" *) parameter real sigbuf_zero_s = 0.0;
     (* units="s" *) parameter real sigbuf_pole_sum_s = 1e-11 from (0:inf);
     (* units="s^2" *) parameter real sigbuf_pole_product_s2 = 1e-23 from [0:inf);

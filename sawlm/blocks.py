@@ -113,7 +113,7 @@ class Fitter:
                     f"wrdata {self.prefix}ac_out.dat out_susceptance"]
         self.deck("chain", body + [f"vin in 0 dc {in_ref:.6f} ac 1 pwl({source})"], control)
         freq, values = self.read("ac_chain", 5)
-        sig_coupling, _ = fit.corners(freq, np.abs(values[0] + 1j * values[1]), "SIGBUF response", 1e8)
+        sig_coupling, sig_pole = fit.corners(freq, np.abs(values[0] + 1j * values[1]), "SIGBUF response", 1e8)
         if sig_coupling is None:
             raise fit.FitError("SIGBUF response shows no coupling high-pass above 10 kHz")
         self.parameters["sigbuf_coupling_tau_s"] = fit.tau(sig_coupling)
@@ -157,7 +157,6 @@ class Fitter:
         freq, values = self.read("ac_chain", 5)
         sig_response = values[0] + 1j * values[1]
         pd_response = values[2] + 1j * values[3]
-        _, sig_pole = fit.corners(freq, np.abs(sig_response), "SIGBUF response", 1e8)
         coupling, pd_pole = fit.corners(freq, np.abs(pd_response), "PDBUF response", 1e8)
         if coupling is None:
             raise fit.FitError("PDBUF response shows no coupling high-pass above 10 kHz")

@@ -55,8 +55,8 @@ xw2p s2p term2_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
 * holds in at the DC of a replica of the fixed part, so that the capacitor charges through the
 * source's 50 ohm alone. After that the charger is off for good, so data never reaches it.
 * The hold is linear: the comparator's output drives xch's gate, so in settles on the replica
-* within tens of ns. A charger switched by logic held in in a 170 mV limit cycle of about 3 ns
-* for the whole 0.5 us, and took ten times the simulation steps (design failure notes).
+* within tens of ns. A charger switched by logic kept the input in a 170 mV limit cycle of about 3 ns
+* for its whole 0.5 us hold, and took ten times the simulation steps (design failure notes).
 xch in cout vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; about 8 mA at in = 0.5 V, ss_cold
 
 * replica of the fixed part, a quarter of it
