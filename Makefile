@@ -82,10 +82,10 @@ model-records: setup osdi layout
 	  cat build/signoff/records/spec/model_records/tt/records.md; echo; echo '```'; grep -v '^ *$$' build/records.log | tail -n 12; echo '```'; \
 	} > doc/model_records.md; cp build/signoff/records/spec/model_records/tt/records.csv doc/model_records.csv; exit $$status
 
-# datasheet curves, outside CI: the ac response at the four corners and the static levels at tt
+# datasheet curves, outside CI: the ac response at the corners and the static levels at tt
 # The bandwidth row is set at ss_cold only, so the ac run exits 1 when another corner is under
 # its limit; its status is recorded, and the plot fails on any corner that printed no figures.
-DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DATASHEET_AC := signoff sim signoff/sawlm.toml ac --corner $(DATASHEET_CORNERS) --samples 0 --out build/signoff/datasheet-ac -j 3
 DATASHEET_LEVELS := signoff sim benches/datasheet.toml levels --corner tt --samples 0 --out build/signoff/datasheet-levels -j 1
 datasheet-plots: setup osdi layout

@@ -20,7 +20,7 @@ from .stimulus import LEAD_IN, SYMBOL_TIME, pattern  # noqa: E402
 
 PRBS_START = 2e-9
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 REFERENCE_HZ = 100e6
 TABLE_GHZ = (0.5, 1.0, 2.0, 2.8, 4.0, 8.0, 16.0)
 LEVEL_COLUMNS = ("level0", "level1", "level2", "level3")
@@ -223,7 +223,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["ac"]:
         parser = argparse.ArgumentParser(prog="python3 -m sawlm.plot ac",
-                                         description="plot the ac runs of the four corners")
+                                         description="plot the ac runs of the corners")
         parser.add_argument("runs", help="--out folder of the ac run")
         parser.add_argument("--output", default="doc/ac_corners.png")
         parser.add_argument("--table", help="markdown table of the plotted figures")

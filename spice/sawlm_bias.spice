@@ -3,8 +3,9 @@
 .subckt sawlm_bias vbn vbp vdd vss
 
 * constant-gm core
-* The pair runs near weak inversion, so the current rises with T over R: 12.3 uA/um in xdn at
-* ss_cold against 17.7 at tt, and every path NMOS keeps more than 110 mV of overdrive.
+* The pair runs near weak inversion, so the current rises with T over R. With the share below,
+* xdn carries 12.3 uA/um at ss_cold and 15.5 at tt, and every path NMOS keeps more than 110 mV of
+* overdrive.
 xmb1 nb nb vss vss sg13_lv_nmos w=40u l=2u ng=8
 xmb2 pb nb rb vss sg13_lv_nmos w=160u l=2u ng=32 ; K = 4
 xrb rb vss vss rppd w=2u l=19u ; 2.5 kohm
@@ -19,10 +20,25 @@ xms2 pb su vss vss sg13_lv_nmos w=0.5u l=2u
 xms3 su nb vss vss sg13_lv_nmos w=5u l=2u ; 1/8 of xmb1, 2 uA against xms1
 
 * NMOS density of the path
-xmo vbn pb vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ; 2.5 x the core current
+* The core holds the gm of its own long device, not of the short path devices, whose gm at the
+* core's current rose 1.6 times from ss_cold to ff, 1.32 V, 85 C. About 40% of the vbn current
+* at ss_cold is therefore a weak-inversion Vgs over an rppd, which falls where the path devices
+* are fast, so that the path is not fast enough there to ring the VCSEL at its lowest level.
+xmo vbn pb vdd vdd sg13_lv_pmos w=30u l=1u ng=6 ; 1.5 x the core current
+
+* Vgs over R share
+* xc1 copies xmb1's density, so x sits at nb; xc2 closes the loop and carries x / R3.
+xcm y pb vdd vdd sg13_lv_pmos w=5u l=1u ; a quarter of the core current
+xc1 y x vss vss sg13_lv_nmos w=10u l=2u ng=2
+xc2 pc y x vss sg13_lv_nmos w=20u l=0.5u ng=4 ; weak inversion, so y fits under xcm at ss_cold
+xr3 x vss vss rppd w=0.5u l=28.5u ; 16 kohm, 20 uA at ss_cold
+xcy y vss cap_cmim w=10u l=10u ; loop pole, 71 to 80 deg of phase margin
+xc3 pc pc vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xc4 vbn pc vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+
 * The model's NMOS density at a given Vgs rises by a fifth from 2 to 4 um fingers, so every
 * NMOS that takes its density from vbn must have 4 um fingers like xdn.
-xdn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ; 18 uA/um at tt
+xdn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ; 15.5 uA/um at tt
 xcn vbn vss cap_cmim w=20u l=20u
 
 * PMOS density of the path
