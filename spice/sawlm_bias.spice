@@ -32,7 +32,7 @@ xcm y pb vdd vdd sg13_lv_pmos w=5u l=1u ; a quarter of the core current
 xc1 y x vss vss sg13_lv_nmos w=10u l=2u ng=2
 xc2 pc y x vss sg13_lv_nmos w=20u l=0.5u ng=4 ; weak inversion, so y fits under xcm at ss_cold
 xr3 x vss vss rppd w=0.5u l=28.5u ; 16 kohm, 20 uA at ss_cold
-xcy y vss cap_cmim w=10u l=10u ; loop pole, 71 to 80 deg of phase margin
+xcy y vss cap_cmim w=10u l=10u ; loop pole
 xc3 pc pc vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xc4 vbn pc vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 
