@@ -15,7 +15,7 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     input pga3, pga2, pga1, pga0;
     electrical in, out, term2, term1, term0, alpha2, alpha1, alpha0;
     electrical beta2, beta1, beta0, pga3, pga2, pga1, pga0, vdd, vss;
-    electrical sig_lp, sig, sig_state, sig_rate, coupled, pd, pd_state, pd_rate, pga_lp, sense;
+    electrical sig_lp, sig_boost, sig, sig_state, sig_rate, coupled, pd, pd_state, pd_rate, pga_lp, sense;
 
     // termination: current into in, a cubic in (V(in) - in_ref_v),
     // the fixed part plus one term per code bit
@@ -48,6 +48,10 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
     (* units="1/V^4" *) parameter real sigbuf_c5_1_v4 = 0.0;
     // its driver gates are coupled from in, so it sees V(in) less its low-pass
     (* units="s" *) parameter real sigbuf_coupling_tau_s = 1e-7 from (0:inf);
+    // its load PMOS's gate is coupled too, so below 1 / (2 pi boost_tau_s) that PMOS lets go of
+    // the signal and the swing about sigbuf_c0_v rises by the factor (1 + boost)
+    parameter real sigbuf_boost = 0.0 from (-1:inf);
+    (* units="s" *) parameter real sigbuf_boost_tau_s = 1e-7 from (0:inf);
     // its response, (1 + zero s) / (1 + pole_sum s + pole_product s^2)
     (* units="s" *) parameter real sigbuf_zero_s = 0.0;
     (* units="s" *) parameter real sigbuf_pole_sum_s = 1e-11 from (0:inf);
@@ -243,6 +247,9 @@ module sawlm_model(in, out, term2, term1, term0, alpha2, alpha1, alpha0,
         I(sig_lp, vss) <+ sigbuf_coupling_tau_s * ddt(V(sig_lp, vss));
         xsig = held(V(in, sig_lp), in_range_v);
         v_sig = poly5(xsig, sigbuf_c0_v, sigbuf_c1_v_v, sigbuf_c2_1_v, sigbuf_c3_1_v2, sigbuf_c4_1_v3, sigbuf_c5_1_v4);
+        I(sig_boost, vss) <+ V(sig_boost, vss) - (v_sig - sigbuf_c0_v);
+        I(sig_boost, vss) <+ sigbuf_boost_tau_s * ddt(V(sig_boost, vss));
+        v_sig = v_sig + sigbuf_boost * V(sig_boost, vss);
         // the states are held in volts: V(sig_rate) is pole_sum times the state's slope
         I(sig_state, vss) <+ sigbuf_pole_sum_s * ddt(V(sig_state, vss)) - V(sig_rate, vss);
         I(sig_rate, vss) <+ sigbuf_pole_product_s2 / sigbuf_pole_sum_s * ddt(V(sig_rate, vss))

@@ -32,6 +32,8 @@ SPOT = 2e9
 BIAS = "xbias vbn vbp vdd 0 sawlm_bias"
 BLOCKS = ("bias", "term", "sigbuf", "pdbuf", "pga", "cmfb")
 RESPONSE_TOP = 16e9
+# SIGBUF's couplings and boost are read from 100 kHz, where its gain is a tenth, to 100 MHz
+COUPLING_BAND = (1e5, 1e8)
 
 
 class Fitter:
@@ -107,16 +109,33 @@ class Fitter:
                     "let pd_real = real(v(xcore.n2) / v(xcore.n1))", "let pd_imag = imag(v(xcore.n2) / v(xcore.n1))",
                     "let in_susceptance = imag(-i(vin) / v(in))",
                     f"wrdata {self.prefix}ac_chain.dat sig_real sig_imag pd_real pd_imag in_susceptance",
+                    "let gn_real = real(v(xcore.xsigbuf.gn) / v(in))", "let gn_imag = imag(v(xcore.xsigbuf.gn) / v(in))",
+                    "let gp_real = real(v(xcore.xsigbuf.gp) / v(in))", "let gp_imag = imag(v(xcore.xsigbuf.gp) / v(in))",
+                    f"wrdata {self.prefix}ac_gates.dat gn_real gn_imag gp_real gp_imag",
                     "alter vin ac = 0", "alter vout ac = 1",
                     "ac dec 10 1g 4g",
                     "let out_susceptance = imag(-i(vout) / v(out))",
                     f"wrdata {self.prefix}ac_out.dat out_susceptance"]
         self.deck("chain", body + [f"vin in 0 dc {in_ref:.6f} ac 1 pwl({source})"], control)
+        # SIGBUF's low frequencies: its driver gates' coupling, read at the gates, and the rise of
+        # its gain as the load PMOS's coupled gate lets go, read from the rest of its response
+        freq, values = self.read("ac_gates", 4)
+        low_band = (freq >= COUPLING_BAND[0]) & (freq <= COUPLING_BAND[1])
+        gate_taus = []
+        for gate, response in (("n", values[0] + 1j * values[1]), ("p", values[2] + 1j * values[3])):
+            gate_tau, _, error = fit.coupling(freq[low_band], response[low_band], f"SIGBUF driver gate {gate}")
+            gate_taus.append(gate_tau)
+            self.figures[f"sigbuf_gate_{gate}_fit_error_pct"] = 100 * error
+        sig_tau = float(np.mean(gate_taus))
+        self.parameters["sigbuf_coupling_tau_s"] = sig_tau
         freq, values = self.read("ac_chain", 5)
-        sig_coupling, sig_pole = fit.corners(freq, np.abs(values[0] + 1j * values[1]), "SIGBUF response", 1e8)
-        if sig_coupling is None:
-            raise fit.FitError("SIGBUF response shows no coupling high-pass above 10 kHz")
-        self.parameters["sigbuf_coupling_tau_s"] = fit.tau(sig_coupling)
+        sig_high_pass = high_pass(freq, sig_tau)
+        _, sig_boost, sig_boost_tau, error = fit.boost(
+            freq[low_band], (values[0] + 1j * values[1])[low_band] / sig_high_pass[low_band], "SIGBUF boost")
+        self.parameters.update(sigbuf_boost=sig_boost, sigbuf_boost_tau_s=sig_boost_tau)
+        self.figures.update(sigbuf_coupling_tau_ns=sig_tau * 1e9, sigbuf_boost=sig_boost,
+                            sigbuf_boost_tau_ns=sig_boost_tau * 1e9, sigbuf_boost_fit_error_pct=100 * error)
+        sig_low = sig_high_pass * (1 + sig_boost / (1 + 2j * math.pi * freq * sig_boost_tau))
 
         # termination: current into in, bit-linear in the code
         holds = {}
@@ -140,10 +159,14 @@ class Fitter:
                 self.parameters[f"{prefix}_c{power}_{units[power]}"] = float(solution[4 * power + part])
         self.figures["term_fit_error_ua"] = error * 1e6
 
-        # SIGBUF static transfer against the swing that its coupled gates see
+        # SIGBUF static transfer against the swing that its coupled gates see, with the boost's
+        # share of each hold taken out of n1: the inverse of 1 + boost / (1 + s tau) is
+        # 1 - boost / (1 + boost) / (1 + s tau / (1 + boost))
         time, values = holds[MID]
-        swing = values[0] - fit.low_pass(time, values[0], fit.tau(sig_coupling))
-        x, y = fit.hold_points(time, swing, values[2], HOLD, HOLD, order)
+        swing = values[0] - fit.low_pass(time, values[0], sig_tau)
+        n1 = values[2] - float(np.mean(values[2][time < HOLD]))
+        fast = values[2] - sig_boost / (1 + sig_boost) * fit.low_pass(time, n1, sig_boost_tau / (1 + sig_boost))
+        x, y = fit.hold_points(time, swing, fast, HOLD, HOLD, order)
         coefficients = fit.polynomial(x, y, 5, "SIGBUF transfer", slope=-1)
         for power, unit in enumerate(("v", "v_v", "1_v", "1_v2", "1_v3", "1_v4")):
             self.parameters[f"sigbuf_c{power}_{unit}"] = float(coefficients[power])
@@ -157,12 +180,13 @@ class Fitter:
         freq, values = self.read("ac_chain", 5)
         sig_response = values[0] + 1j * values[1]
         pd_response = values[2] + 1j * values[3]
+        _, sig_pole = fit.corners(freq, np.abs(sig_response), "SIGBUF response", 1e8)
         coupling, pd_pole = fit.corners(freq, np.abs(pd_response), "PDBUF response", 1e8)
         if coupling is None:
             raise fit.FitError("PDBUF response shows no coupling high-pass above 10 kHz")
         self.parameters["coupling_tau_s"] = fit.tau(coupling)
         self.pdbuf_ac_gain = float(np.interp(2e8, freq, values[2]))
-        for stage, response, low in (("sigbuf", sig_response, 1e8), ("pdbuf", pd_response, 2e8)):
+        for stage, response, low in (("sigbuf", sig_response / sig_low, 1e8), ("pdbuf", pd_response, 2e8)):
             band = (freq >= low) & (freq <= RESPONSE_TOP)
             _, zero, total, product, error = fit.second_order(freq[band], response[band], f"{stage} response")
             self.parameters.update({f"{stage}_zero_s": zero, f"{stage}_pole_sum_s": total,
@@ -403,6 +427,11 @@ class Fitter:
     def expected():
         text = (ROOT / "models" / "sawlm_model.va").read_text()
         return re.findall(r"parameter real (\w+)", text)
+
+
+def high_pass(freq, time_constant):
+    s = 2j * math.pi * np.asarray(freq) * time_constant
+    return s / (1 + s)
 
 
 def grid_weights(code):

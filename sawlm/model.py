@@ -96,6 +96,54 @@ def corners(freq, magnitude, what, reference_freq):
     return low, math.exp(high)
 
 
+def _complex_least_squares(columns, target, weight):
+    """Real solution of columns @ x = target, each row weighted, over real and imaginary parts."""
+    terms = np.stack(columns, axis=1) * weight[:, None]
+    rows = np.concatenate([terms.real, terms.imag])
+    solution, *_ = np.linalg.lstsq(rows, np.concatenate([(target * weight).real, (target * weight).imag]), rcond=None)
+    return solution
+
+
+def coupling(freq, response, what):
+    """Fit gain s tau / (1 + s tau) to a coupled gate's response; returns (tau, gain, error).
+
+    From response (1 + s tau) = gain tau s, linear in tau and gain tau, with every frequency
+    weighted alike; the error is the largest distance relative to the response.
+    """
+    freq, _ = check_sweep(freq, np.abs(response), what, points=4)
+    response = np.asarray(response, dtype=complex)
+    s = 2j * math.pi * freq
+    product, time_constant = _complex_least_squares([s, -s * response], response, 1 / np.abs(response))
+    if not time_constant > 0:
+        raise FitError(f"{what}: fitted coupling time constant {time_constant:.3g} s is not positive")
+    gain = product / time_constant
+    model = gain * s * time_constant / (1 + s * time_constant)
+    return float(time_constant), float(gain), float(np.max(np.abs(model - response) / np.abs(response)))
+
+
+def boost(freq, response, what):
+    """Fit gain (1 + boost / (1 + s tau)) to a response; returns (gain, boost, tau, error).
+
+    The gain rises by the factor (1 + boost) below 1 / (2 pi tau), as a stage's does once a
+    coupled load device lets go of its signal. From response (1 + s tau) = gain (1 + boost) +
+    gain tau s, linear in tau, gain (1 + boost) and gain tau; the error is the largest distance
+    relative to the response.
+    """
+    freq, _ = check_sweep(freq, np.abs(response), what, points=4)
+    response = np.asarray(response, dtype=complex)
+    s = 2j * math.pi * freq
+    low, product, time_constant = _complex_least_squares([np.ones_like(s), s, -s * response], response,
+                                                         1 / np.abs(response))
+    if not time_constant > 0:
+        raise FitError(f"{what}: fitted boost time constant {time_constant:.3g} s is not positive")
+    gain = product / time_constant
+    rise = low / gain - 1
+    if not rise > -1:
+        raise FitError(f"{what}: fitted low-frequency gain {low:.3g} is of the other sign to {gain:.3g}")
+    model = gain * (1 + rise / (1 + s * time_constant))
+    return float(gain), float(rise), float(time_constant), float(np.max(np.abs(model - response) / np.abs(response)))
+
+
 def second_order(freq, response, what, iterations=6):
     """Fit (1 + zero s) / (1 + sum s + product s^2) to a complex response, after its own low-frequency gain.
 

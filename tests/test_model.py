@@ -66,6 +66,37 @@ def test_corners_of_dc_coupled_stage_and_missing_pole():
         model.corners(freq, response, "stage", 1e3)
 
 
+def test_coupling_recovers_gate_high_pass():
+    freq = np.logspace(5, 8, 61)
+    s = 2j * math.pi * freq
+    response = 0.91 * s * 55e-9 / (1 + s * 55e-9)
+    tau, gain, error = model.coupling(freq, response, "gate")
+    assert tau == pytest.approx(55e-9, rel=1e-9)
+    assert gain == pytest.approx(0.91, rel=1e-9)
+    assert error < 1e-9
+    with pytest.raises(FitError, match="not positive"):
+        model.coupling(freq, 0.91 / (1 + s * 55e-9), "gate")
+
+
+def test_boost_recovers_rise_and_time_constant():
+    freq = np.logspace(5, 8, 61)
+    s = 2j * math.pi * freq
+    response = -1.19 * (1 + 0.87 / (1 + s * 44e-9))
+    gain, rise, tau, error = model.boost(freq, response, "stage")
+    assert (gain, rise, tau) == pytest.approx((-1.19, 0.87, 44e-9), rel=1e-9)
+    assert error < 1e-9
+    # a flat stage fits no rise
+    gain, rise, tau, error = model.boost(freq, np.full(freq.shape, -1.19 + 0j) * (1 + 1e-6 / (1 + s * 1e-8)), "flat")
+    assert rise == pytest.approx(1e-6, abs=1e-9) and error < 1e-9
+
+
+def test_boost_rejects_gain_of_the_other_sign():
+    freq = np.logspace(5, 8, 61)
+    s = 2j * math.pi * freq
+    with pytest.raises(FitError, match="other sign"):
+        model.boost(freq, -1.19 * (1 - 1.5 / (1 + s * 44e-9)), "stage")
+
+
 @pytest.mark.parametrize("zero", [15e-12, 0.0, -5e-12])
 def test_second_order_recovers_zero_and_poles(zero):
     freq = np.logspace(8, 10.3, 120)
