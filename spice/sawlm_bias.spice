@@ -22,8 +22,9 @@ xms3 su nb vss vss sg13_lv_nmos w=5u l=2u ; 1/8 of xmb1, 2 uA against xms1
 * NMOS density of the path
 * The core holds the gm of its own long device, not of the short path devices, whose gm at the
 * core's current rose 1.6 times from ss_cold to ff, 1.32 V, 85 C. About 40% of the vbn current
-* at ss_cold is therefore a weak-inversion Vgs over an rppd, which falls where the path devices
-* are fast, so that the path is not fast enough there to ring the VCSEL at its lowest level.
+* at ss_cold is therefore a weak-inversion Vgs over an rppd, which stays nearly constant over the
+* corners while the core's current doubles, so that the path is not fast enough at ff, 1.32 V,
+* 85 C to ring the VCSEL at its lowest level.
 xmo vbn pb vdd vdd sg13_lv_pmos w=30u l=1u ng=6 ; 1.5 x the core current
 
 * Vgs over R share
