@@ -468,3 +468,56 @@ block of its own and judged by signoff/sawlm_modes.toml; the disable pin and the
        before the cathode arrives, so it is not merged (supply_order and vcsel_peak in
        signoff/pending; design failure notes)
 
+
+Reference share
+---------------
+
+At ff, 1.32 V, 85 C the path was fast enough to ring the VCSEL at its lowest level, and the
+reference gained a second share of the stage current (doc/headroom.md). One reviewer, given only
+the specification, the plan and the proposed change, worked cases through the change on the kit's
+models. G1 to G3 are its findings. The change as built differs from the one reviewed, which
+copied vbn onto the resistor with an amplifier servo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - PRBS7 RLM 0.906 at ff, 1.32 V, 85 C, as the 4.38 GHz path rings the VCSEL at its
+       lowest level.
+     - serious
+     - A nearly constant share of the stage current.
+     - eye testbench at ff_hot.
+     - Met: 0.956 at ff_hot (CI run of commit 261826a).
+   * - G1
+     - The amplifier servo that copied vbn onto the resistor had 40 to 46 dB of loop gain, because
+       it sensed a 40 kohm resistor, and with the vbp servo's 15 um capacitor it oscillated at 65
+       to 75 MHz at every corner after power-up (reviewer's decks, block alone).
+     - blocking
+     - The share is a local two-transistor loop (xc1 sets the Vgs, xc2 carries it over R3) with
+       its one slow node at y, and no amplifier.
+     - bias_loop testbench at every corner (bias_share_pm, at least 60 deg); startup testbench
+       at every corner and 16 samples.
+     - Met: bias_share_pm 73.9 to 81.5 deg, bias_error_mv 8.37 at ss_cold at most (CI run of commit 261826a).
+   * - G2
+     - With the kit's rppd a vbn-over-R share stays near 13.8 uA at every corner, so the figures
+       quoted from the change's first run with ideal copies did not hold for kit parts.
+     - minor
+     - Figures are quoted from runs of the share as built; the share is 40% of the ss_cold
+       current rather than 27%.
+     - eye testbench at ff_hot; ac testbench at ss_cold.
+     - Met: ff_hot PRBS7 RLM 0.956, ss_cold 2.91 GHz (CI run of commit 261826a).
+   * - G3
+     - The vbp servo opened alone has 53 to 59 deg of phase margin at the five corners.
+     - minor
+     - None. Its 30 um capacitor, proposed by the review, took bias_error_mv at ss_cold from
+       9.75 to 12.6 (design failure notes), and in the core, with the blocks' gate networks on
+       vbp, the servo reads far more margin.
+     - bias_loop testbench at every corner (bias_servo_pm, at least 60 deg).
+     - Met in the core: bias_servo_pm 145 to 153 deg (CI run of commit 261826a); 53 to 59 deg alone.

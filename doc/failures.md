@@ -921,6 +921,100 @@ of 1e-4 at tt and ff_cold in one-off runs). The bang-bang charger had read 2.5 m
 linear one leaves `in` a few mV from its own DC when it lets go, which then settles through the
 board capacitor.
 
+## RLM at ff, 1.32 V, 85 C
+
+The locked rows hold over 1.08 to 1.32 V and -10 to 85 C, but the corner set had fast process only
+at -10 C. With ff, 1.32 V, 85 C and bcs passives added (ff_hot), the eye testbench read PRBS7 RLM
+0.906 after the static trim on commit 5150da8 (static 0.991 at alpha 4, beta 3, pga 9, inner eye
+88.4%, zero symbol errors; `signoff sim signoff/sawlm.toml eye --corner ff_hot --samples 0`).
+
+### Cause
+
+A scratch command testbench ran the same codes with the optical power and the junction current
+recorded at 2 ps. At the extractor's sampling instant the junction current read 3.86, 5.37, 6.98
+and 8.70 mA against the static 3.87, 5.37, 6.93 and 8.61 mA, but the light at level 0 read 1.075 mW
+against 1.132 mW static, and 1.135, 1.096, 1.057 and 1.022 mW after a 0, 1, 2 and 3. After a fall
+from level 3 the light undershoots to a trough about 150 ps after the junction current starts to
+fall, which is where the extractor samples. The VCSEL's resonance at 3.8 mA and 85 C is about
+7.7 GHz with a damping ratio near 0.3 (its equations), and the path reached 4.38 GHz there against
+2.91 GHz at ss_cold. A Python replay of the recorded junction current through the VCSEL's light
+equations read RLM 0.903, and 0.932 and 0.940 with one more pole at 12 and 10 GHz on that current.
+So the levels were right and the edge was too fast for the VCSEL at its lowest current.
+
+The path is that fast there because the constant-gm core holds the gm of its own long device, not
+of the short path devices. A path NMOS at the reference density (4 um x 0.13 um, drain at VDD/2,
+scratch operating points) read 0.621 mS at ss_cold and 0.987 mS at ff_hot, with 2.1 times the
+current. The core's current rises about 1.4 times from -10 to 85 C (weak inversion, current over
+T), 1.22 times from wcs to bcs rppd and about 10% from 1.08 to 1.32 V.
+
+### Attempts
+
+1. The whole reference current cut by a longer core resistor (15, 30 and 45%, scratch copies).
+   ff_hot read PRBS7 RLM 0.949, 0.983 and 0.978 at 4.02, 3.72 and 3.53 GHz, but ss_cold fell to
+   2.67, 2.44 and 2.25 GHz against the 2.8 GHz row. This gave the target (about 13% less current
+   at ff_hot) but cannot be had uniformly.
+2. Less supply dependence. An NMOS cascode on the core's wide device (drain held from vbn) cut the
+   core current's rise from 1.08 to 1.32 V from 9 to 3%, but also moved the corners against each
+   other, so that the ff_hot to ss_cold current ratio went only from 2.14 to 2.10 (scratch
+   operating points). Not kept. Longer mirrors and core devices alone left 7%.
+3. A current thief, a long diode-connected NMOS on vbn, took 18% at ss_cold and 8% at ff_hot
+   (scratch operating points), the wrong way round, because vbn falls at the fast corners. Not
+   kept.
+4. A share of the vbn current made as vbn over an rppd. With ideal elements for the copy (scratch)
+   a 27% share read PRBS7 RLM 0.936 at ff_hot and a 40% share 0.956, with 2.93 GHz at ss_cold. The
+   review of this change found that with the kit's rppd the share hardly falls at ff_hot, because
+   the bcs sheet resistance cancels the fall of vbn, and that the amplifier servo first planned
+   for it oscillates (review G1, G2). Not built.
+5. The share built from a weak-inversion Vgs over an rppd, which falls from 0.318 V at ss_cold to
+   0.244 V at ff_hot (kept). About 40% of the vbn current at ss_cold comes from it, and path NMOS
+   gm reads 0.621 mS at ss_cold (unchanged), 0.713 at tt, 0.638 at ss_hot, 0.807 at ff_cold and
+   0.847 at ff_hot. One-off runs on commit 2a376b3: PRBS7 RLM 0.958 at ff_hot (static 0.991),
+   0.975 at ss_cold, 0.993 at tt, 0.957 at ss_hot and 0.965 at ff_cold; 2.92 GHz at ss_cold and
+   3.92 GHz at ff_hot; 5.52 mApp at ss_hot (5.94 before). make crossings on the same commit read
+   0.930 at ff, 1.08 V, 85 C (0.922 before) and 0.885 at ff, 1.32 V, -10 C with wcs passives
+   (0.865 before). The CI run of commit 261826a read 0.956 at ff_hot (static 0.990).
+
+### Start-up with the share
+
+With the share's loop capacitor at 15 um and the vbp servo's capacitor at 30 um (the review's
+proposal for the servo, G3) the startup testbench read bias_error_mv 12.6 at ss_cold against 7.51
+before. A scratch record showed n1 following vbp, which recovered over about 0.4 us from the charge
+that the termination charger's release at 0.8 us couples into it. With the servo capacitor back at
+15 um it read 9.75, and with the share's capacitor at 10 um (its loop still 74 to 81 deg) 8.37 mV.
+The servo keeps its capacitor: opened inside the core, with the blocks' gate networks on vbp, it
+reads 145 to 153 deg (bias_loop testbench), and the 53 to 59 deg of G3 are the block alone.
+
+### The model with the share
+
+The CI run of commit f9e318f failed one row: the model testbench read RLM 0.9698 on the model
+against 0.9947 on the transistors at tt (error 0.0249 against at most 0.02), at the same codes
+(term 3, pga 12, alpha 3, beta 4). The model's static RLM there was 0.998, and its PRBS7 RLM rose to
+0.996 at an instant 27 ps after the extractor's, which samples where the eye is widest; the
+transistors' RLM is flat about their instant.
+
+Cause. SIGBUF's load PMOS takes its signal through a coupling capacitor too, so below a few MHz it
+lets go and the stage's gain rises: 1.33 at 3 MHz against 1.19 at 100 MHz in the fit's AC run. The
+fit read one coupling corner from the magnitude, which the rise pushed down to 1.3 MHz (125 ns
+against the gates' 57 ns), and the model had no rise. On the bench board the model's group delay
+from source to junction current was 216 ps at 100 MHz against the transistors' 168 ps (scratch AC
+runs of both on commit f9e318f), and PRBS7's lines start at 31.5 MHz.
+
+Attempts, each a scratch model run of PRBS7 at the same codes against the same transistor record
+(0.9947):
+
+1. The high-frequency fits over narrower bands, up to 10, 8 and 6 GHz: 0.9675, 0.9647, 0.9538.
+2. PDBUF's response fitted as a Wiener order (response before the static transfer): 0.9696.
+3. Two-zero, two-pole responses from the chain run: 0.9431. From the bench board with `out`
+   free: 0.9698, and 0.9589 with the two-zero form.
+4. The rise added to the model (one first-order low-pass on SIGBUF's swing, weighted by the rise),
+   with the old coupling and static fit: 0.9735; with the coupling read at the gates: 0.9789.
+5. (kept) The coupling read from the driver gates' own AC responses (57 ns), the rise fitted on the
+   rest of the response below 100 MHz (0.83 over 43 ns, 5.3% error), the rise's share taken out of
+   the holds before the static transfer is fitted, and the high-frequency response fitted after
+   both. The model testbench at tt read 0.9809 against 0.9947, error 0.0137, with the same codes,
+   and 0.955 at 6 GBd (`signoff sim signoff/sawlm.toml model --corner tt --samples 0` on commit
+   17ecad5).
+
 ## Supply supervisor
 
 The supervisor (spice/sawlm_supervisor.spice) compares a divided vdd with a bandgap built into

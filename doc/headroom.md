@@ -50,17 +50,30 @@ density carries the reference current (review H8). A diode-connected replica wou
 own Vsg while the path's PMOS sit at vdd minus the NMOS Vgs, and the current would spread
 1.4 to 1 over the corners on that alone.
 
-| Corner | vbn | vbp | NMOS overdrive of the path | Path current over reference |
-|---|---|---|---|---|
-| tt | 0.570 V | 0.638 V | 131 to 148 mV | 1.04 |
-| ss_cold | 0.612 V | 0.454 V | 111 to 113 mV | 1.01 |
-| ss_hot | 0.595 V | 0.466 V | 132 to 141 mV | 1.05 |
-| ff_cold | 0.541 V | 0.810 V | 141 to 188 mV | 1.04 |
+The core holds the gm of its own long device, not of the short path devices. On the core alone
+the current into the vbn diode rose 2.1 times from ss_cold to ff, 1.32 V, 85 C, and a path NMOS's
+gm 1.6 times, so the path reached 4.38 GHz there against 2.91 GHz at ss_cold, fast enough to ring
+the VCSEL at its lowest level (design failure notes). About 40% of the vbn current at ss_cold
+therefore comes from a second share, a weak-inversion Vgs over a 16 kohm rppd. xc1 is fed a
+quarter of the core current at xmb1's density, so its gate x sits at nb, and xc2 closes a local
+loop that carries x / R3 into a PMOS mirror onto vbn. x falls from 0.318 V at ss_cold to 0.244 V
+at ff_hot while R3 falls with the bcs sheet resistance, so this share stays nearly constant while
+the core's doubles, and the core's mirror (xmo) is cut to keep ss_cold as before. The loop starts
+with the core and has settled 200 ns after a 100 ns supply ramp at ss_cold (scratch run of the
+reference alone). The bias_loop testbench opens it and the vbp servo at one gate each inside the
+core, with the blocks' gate networks on vbn and vbp, and reads 74 to 81 deg and 145 to 153 deg of
+phase margin at the five corners (CI run of commit 261826a).
 
-These figures are from scratch operating points of the bias block with one path stage on the
-first cut of the reference, whose servo capacitor was later cut to a quarter for a faster
-start-up. The servo's loop gain there was 23 to 29 dB with 31 to 57 MHz crossover and 65 to
-76 degrees of phase margin.
+| Corner | vbn | vbp | Current into the vbn diode | Path NMOS gm (4 um) | Before the share |
+|---|---|---|---|---|---|
+| tt | 0.559 V | 0.651 V | 62.0 uA | 0.713 mS | 0.778 mS |
+| ss_cold | 0.612 V | 0.454 V | 49.3 uA | 0.621 mS | 0.621 mS |
+| ss_hot | 0.581 V | 0.482 V | 60.2 uA | 0.638 mS | 0.707 mS |
+| ff_cold | 0.530 V | 0.822 V | 66.2 uA | 0.807 mS | 0.879 mS |
+| ff_hot | 0.501 V | 0.852 V | 82.3 uA | 0.847 mS | 0.987 mS |
+
+These are scratch operating points of the reference with one path NMOS and one path PMOS, their
+drains at VDD/2, on commit 2a376b3 and, for the last column, on commit 5150da8.
 
 PDBUF's drivers keep their split gates and the W range of D10 rather than the 100 mV floor of
 the linear stages (review H2). Their mirror legs take the reference current, because the
