@@ -32,7 +32,7 @@ SPOT = 2e9
 BIAS = "xbias vbn vbp vdd 0 sawlm_bias"
 BLOCKS = ("bias", "term", "sigbuf", "pdbuf", "pga", "cmfb")
 RESPONSE_TOP = 16e9
-# SIGBUF's couplings and boost are read from 100 kHz, where its gain is a tenth, to 100 MHz
+# SIGBUF's couplings and boost are read from 100 kHz, where its gain is a fifteenth of mid-band, to 100 MHz
 COUPLING_BAND = (1e5, 1e8)
 
 
