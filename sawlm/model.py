@@ -107,8 +107,8 @@ def _complex_least_squares(columns, target, weight):
 def coupling(freq, response, what):
     """Fit gain s tau / (1 + s tau) to a coupled gate's response; returns (tau, gain, error).
 
-    From response (1 + s tau) = gain tau s, linear in tau and gain tau, with every frequency
-    weighted alike; the error is the largest distance relative to the response.
+    From response (1 + s tau) = gain tau s, linear in tau and gain tau, each frequency weighted by
+    the inverse of the response so that relative errors count alike; the error is the largest distance relative to the response.
     """
     freq, _ = check_sweep(freq, np.abs(response), what, points=4)
     response = np.asarray(response, dtype=complex)
@@ -175,10 +175,7 @@ def _levy(s, response, order, iterations):
     weight = np.ones(s.size)
     for _ in range(iterations):
         columns = [np.ones_like(s), s, -response * s] + ([-response * s * s] if order == 2 else [])
-        terms = np.stack(columns, axis=1) * weight[:, None]
-        target = response * weight
-        rows = np.concatenate([terms.real, terms.imag])
-        solution, *_ = np.linalg.lstsq(rows, np.concatenate([target.real, target.imag]), rcond=None)
+        solution = _complex_least_squares(columns, response, weight)
         b0, b1, a1, a2 = (*solution, 0.0) if order == 1 else solution
         weight = 1 / np.abs(1 + a1 * s + a2 * s * s)
     return b0, b1, a1, a2

@@ -85,8 +85,8 @@ def test_boost_recovers_rise_and_time_constant():
     gain, rise, tau, error = model.boost(freq, response, "stage")
     assert (gain, rise, tau) == pytest.approx((-1.19, 0.87, 44e-9), rel=1e-9)
     assert error < 1e-9
-    # a flat stage fits no rise
-    gain, rise, tau, error = model.boost(freq, np.full(freq.shape, -1.19 + 0j) * (1 + 1e-6 / (1 + s * 1e-8)), "flat")
+    # a rise of a millionth, as a stage with an uncoupled load would show, is read as it is
+    gain, rise, tau, error = model.boost(freq, -1.19 * (1 + 1e-6 / (1 + s * 1e-8)), "nearly flat")
     assert rise == pytest.approx(1e-6, abs=1e-9) and error < 1e-9
 
 
